@@ -5,9 +5,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test clean
+.PHONY: all netlists rtl test sine convert ron clean
 
-all: netlists
+RTL := rtl/pipe_align.sv rtl/gap_correct.sv rtl/gap_estimator.sv rtl/pipe_digital.sv
+
+all: netlists rtl
 
 netlists: $(NETLISTS)
 
@@ -19,6 +21,30 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	    -o build/xschem --netlist_filename $*.spice $< >build/xschem/$*.log 2>&1
 	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; exit 1; }
+
+# the logic as d_cosim runs it inside the whole-converter benches
+rtl: build/rtl/pipe_cosim.vvp
+
+build/rtl/pipe_cosim.vvp: $(RTL) rtl/pipe_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s pipe_cosim -o $@ $^
+
+test: all
+	python3 -m pytest -q tests
+	signoff run signoff/adc.toml
+
+# whole-converter benches, too long for CI: make sine, make convert CORNER=slow_hot
+CORNER ?= tt
+
+sine: all
+	signoff sim benches/converter.toml sine --corner $(CORNER)
+
+convert: all
+	signoff sim benches/converter.toml convert --corner $(CORNER)
+
+# on-resistance of every switch at slow_cold, recorded in doc/switch_on_resistance.rst
+ron: netlists
+	ngspice -b benches/ron.sp
 
 clean:
 	rm -rf build
