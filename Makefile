@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test sine convert ron clean
+.PHONY: all netlists rtl test gain sine convert ron clean
 
 RTL := rtl/pipe_align.sv rtl/gap_correct.sv rtl/gap_estimator.sv rtl/pipe_digital.sv
 
@@ -35,6 +35,9 @@ test: all
 
 # whole-converter benches, too long for CI: make sine, make convert CORNER=slow_hot
 CORNER ?= tt
+
+gain: all
+	signoff sim benches/converter.toml gain --corner $(CORNER)
 
 sine: all
 	signoff sim benches/converter.toml sine --corner $(CORNER)

@@ -58,11 +58,11 @@ Rinn inn_source inn 500
 .control
 set num_threads=1
 save v(trim) v(q) v(qb) v(ph2)
-tran 20p 880n
+tran 0.2n 880n
 * read the trim from a uniform grid, since meas would print extra figures
 linearize v(trim)
-let offset_mv = v(trim)[43500] * 1000
-let drift_mv = abs(v(trim)[43500] - v(trim)[41000]) * 1000
+let offset_mv = v(trim)[4350] * 1000
+let drift_mv = abs(v(trim)[4350] - v(trim)[4100]) * 1000
 * a trip point outside the trim range leaves the trim on its rail
 if abs(offset_mv) < 34 and drift_mv < 0.1
   echo offset_mv = $&offset_mv

@@ -36,18 +36,18 @@ charge drawn from the source, is the resistance of a single RC.
 =====  =========  ========  ========  ================  ==============
 Level  bootstrap  switch_n  switch_p  comparator input  comparator vcm
 =====  =========  ========  ========  ================  ==============
-0.34   325        1115      off       1498              1659
-0.54   373        30000     48900     1826              1987
-0.74   434        off       1543      2211              2361
+0.34   325        1115      off       1610              1708
+0.54   373        30000     48900     1956              2020
+0.74   434        off       1543      2368              2402
 =====  =========  ========  ========  ================  ==============
 
 "off" marks a level at which the device has no channel (above 10 Mohm). The
 DAC switches are only used at their own reference, where switch_n gives
 1.1 kohm and switch_p 1.5 kohm, which is a 0.1 ns time constant with
 C1 = 88 fF. The mid-rail entries show why neither may pass a signal. The
-comparator input switch and its 16 fF load settle in about 30 ps, and the vcm
-switches reset the 80 fF level-shift capacitors with a time constant near
-0.15 ns, well inside the 24 ns phase.
+comparator input switch and its 21 fF load settle with a time constant near
+50 ps, and the vcm switches reset the 80 fF level-shift capacitors with a time
+constant near 0.2 ns, well inside the 24 ns phase.
 
 The comparator's vcmi switches pass 0.30 V with 0.78 V of gate drive and were
 not run separately. The CMFB switches that touch vcm are part of the cmfb

@@ -38,3 +38,11 @@ and a partial run of 14 samples still showed 4.7 mV. The NMOS pair is now
 4u/0.4u, where it weighs 1.6 mV, and the sum of the threshold terms is
 3.4 mV. The larger latch is slower: at slow_hot a 5 mV input decides about
 1.8 ns after the strobe.
+
+This is not yet enough. The offset bench over 30 samples at tt gives a sigma
+of 4.76 mV, so the row is still missed. The threshold terms above leave about
+3.4 mV unexplained in quadrature, which points at the width, length and
+mobility mismatch of the short latch devices and at the common-mode kick of
+about 170 mV that the latch tail puts on the preamp outputs when the strobe
+falls. The next step is a latch that does not rely on its NMOS pair to decide
+(a double-tail latch, or more preamp gain ahead of this one).

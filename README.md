@@ -21,7 +21,26 @@ OTA nor matched capacitors.
 
 ## Results
 
-RESULTS_TABLE
+First-cut figures. Every figure comes from the schematic (the xschem leaf
+cells and the SPICE levels above them, simulated with ngspice on the kit's
+models) and names the run that made it. The whole-converter rows are not
+measured yet, because the converter simulates at about 85 s a clock cycle
+(doc/notes/converter-run-time.rst); signoff/pending lists every open row.
+
+| Row | Limit | tt | slow_cold | slow_hot | fast_hot | Run |
+|---|---|---|---|---|---|---|
+| settling_stage1 (mV) | ≤ 1.4 | 0.069 | 0.99 | 0.38 | 0.022 | `signoff sim signoff/adc.toml settle --corner C` |
+| stability_dm (deg) | ≥ 60 | 81.4 | 84.3 | 84.5 | 79.6 | `signoff sim signoff/adc.toml stability --corner C` |
+| stability_cm (deg) | ≥ 45 | 79.6 | 62.5 | 74.4 | 81.6 | same |
+| comparator_offset_sigma (mV) | ≤ 4 | 4.76, missed | not run | not run | not run | `signoff sim signoff/adc.toml offset --corner tt --samples 30` |
+| comparator_skew (mV) | ≤ 3 | 4.18, missed | not run | not run | not run | `signoff sim signoff/adc.toml skew --corner tt` |
+| logic_bench (failures) | 0 | 4 listed misses | | | | `signoff sim signoff/adc.toml logic` |
+| logic_reset (unknown outputs) | 0 | 0 | | | | same |
+| gain, function, power, start-up | | not run | | | | `make gain`, `make sine`, `make convert` |
+
+The ideal-pipe figures that the budgets start from are pinned by
+`tests/test_ideal_pipe.py` (model): 48.2 dB SNDR for a full-scale sine and a
+DNL of -0.57/+0.45 LSB at G = 1.775 with exact gaps.
 
 ## Getting started
 
