@@ -29,12 +29,12 @@ measured yet, because the converter simulates at about 85 s a clock cycle
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Run |
 |---|---|---|---|---|---|---|
-| settling_stage1 (mV) | ≤ 1.4 | 0.069 | 0.99 | 0.38 | 0.022 | `signoff sim signoff/adc.toml settle --corner C` |
-| stability_dm (deg) | ≥ 60 | 81.4 | 84.3 | 84.5 | 79.6 | `signoff sim signoff/adc.toml stability --corner C` |
+| settling_stage1 (mV) | ≤ 1.4 | 0.069 | 0.999 | 0.380 | 0.023 | `signoff run signoff/adc.toml` (CI) |
+| stability_dm (deg) | ≥ 60 | 81.4 | 84.3 | 84.5 | 79.6 | same |
 | stability_cm (deg) | ≥ 45 | 79.6 | 62.5 | 74.4 | 81.6 | same |
-| comparator_offset_sigma (mV) | ≤ 4 | 4.76, missed | not run | not run | not run | `signoff sim signoff/adc.toml offset --corner tt --samples 30` |
-| comparator_skew (mV) | ≤ 3 | 4.18, missed | not run | not run | not run | `signoff sim signoff/adc.toml skew --corner tt` |
-| logic_bench (failures) | 0 | 4 listed misses | | | | `signoff sim signoff/adc.toml logic` |
+| comparator_offset_sigma (mV) | ≤ 4 | 4.76, missed | 3.67 | 3.23 | 6.17, missed | same, 30 mismatch samples a corner |
+| comparator_skew (mV) | ≤ 3 | 4.18, missed | 0.64 | 4.83, missed | 8.34, missed | same |
+| logic_bench (failures) | 0 | 4 listed misses | | | | same |
 | logic_reset (unknown outputs) | 0 | 0 | | | | same |
 | gain, function, power, start-up | | not run | | | | `make gain`, `make sine`, `make convert` |
 
