@@ -6,6 +6,7 @@ S {}
 E {}
 C {ipin.sym} -300 -100 0 0 {name=p1 lab=vin}
 C {opin.sym} -300 -70 0 0 {name=p2 lab=vout}
+C {opin.sym} -300 80 0 0 {name=p7 lab=gate}
 C {ipin.sym} -300 -40 0 0 {name=p3 lab=en}
 C {ipin.sym} -300 -10 0 0 {name=p4 lab=enb}
 C {iopin.sym} -300 20 0 1 {name=p5 lab=vdd}
