@@ -1,59 +1,72 @@
 import numpy as np
 import pytest
 
-from measure.skew import SkewError, flip, skew_error_mv
+from measure.skew import SkewError, ramp_shifts_mv, skew_error_mv, threshold
 
 GAIN, STEP = 1.78, 0.314
 
 
-def stage(inputs, threshold):
-    decisions = (inputs > threshold).astype(int)
-    residues = GAIN * inputs - (2 * decisions - 1) * STEP / 2
-    return residues, decisions
+def residues(inputs, decisions):
+    return GAIN * inputs - (2 * decisions - 1) * STEP / 2 + 0.02 * inputs**2
 
 
-def sweep(threshold_mv, shift_mv, rising):
-    slow_inputs = -12.5e-3 + 0.5e-3 * np.arange(50)
-    slow = (slow_inputs, *stage(slow_inputs, threshold_mv * 1e-3))
-    seen = 1e-3 * (25.1 * (1.0 - 0.04 * np.arange(50)))
-    if not rising:
-        seen = -seen
-    fast = stage(seen, (threshold_mv + shift_mv) * 1e-3)
-    return slow, fast
+def search(trip, count=12, first=16e-3, ratio=0.55):
+    """Inputs and decisions of a successive-approximation search on trip."""
+    inputs, decisions, value = [], [], 0.0
+    for k in range(count):
+        decision = int(value > trip)
+        inputs.append(value)
+        decisions.append(decision)
+        value -= first * ratio**k * (2 * decision - 1)
+    return np.array(inputs), np.array(decisions)
 
 
-def test_known_shift():
-    slow, fast = sweep(1.2, 2.0, rising=True)
-    assert skew_error_mv(slow, [fast]) == pytest.approx(2.0, abs=0.55)
+def held(trip_mv):
+    inputs, decisions = search(trip_mv * 1e-3)
+    return inputs, residues(inputs, decisions), decisions
+
+
+def ramp(trip_mv, shift_mv):
+    inputs, decisions = search((trip_mv + shift_mv) * 1e-3)
+    return residues(inputs, decisions), decisions
+
+
+def test_known_shift_and_sign():
+    assert ramp_shifts_mv(held(1.2), [ramp(1.2, 2.0)])[0] == pytest.approx(2.0, abs=0.05)
+    assert ramp_shifts_mv(held(-0.7), [ramp(-0.7, -1.5)])[0] == pytest.approx(-1.5, abs=0.05)
 
 
 def test_worst_of_two_in_both_orders():
-    slow, rise = sweep(0.7, 2.4, rising=True)
-    _, fall = sweep(0.7, -0.8, rising=False)
-    assert skew_error_mv(slow, [rise, fall]) == pytest.approx(2.4, abs=0.55)
-    assert skew_error_mv(slow, [fall, rise]) == pytest.approx(2.4, abs=0.55)
+    rise, fall = ramp(0.7, 2.4), ramp(0.7, -0.8)
+    assert skew_error_mv(held(0.7), [rise, fall]) == pytest.approx(2.4, abs=0.05)
+    assert skew_error_mv(held(0.7), [fall, rise]) == pytest.approx(2.4, abs=0.05)
+    shifts = ramp_shifts_mv(held(0.7), [fall, rise])
+    assert shifts[0] == pytest.approx(-0.8, abs=0.05)
+    assert shifts[1] == pytest.approx(2.4, abs=0.05)
 
 
 def test_no_shift_reads_small():
-    slow, fast = sweep(-3.0, 0.0, rising=False)
-    assert skew_error_mv(slow, [fast]) < 0.55
+    assert skew_error_mv(held(-3.0), [ramp(-3.0, 0.0)]) < 0.05
 
 
-def test_flip_needs_exactly_one_change():
-    assert flip([0, 0, 1, 1]) == 1
+def test_threshold_needs_a_consistent_flip():
+    assert threshold([1e-3, 2e-3, 3e-3, 4e-3], [0, 0, 1, 1]) == pytest.approx(2.5e-3)
     with pytest.raises(SkewError):
-        flip([0, 1, 0, 1])
+        threshold([1e-3, 2e-3, 3e-3, 4e-3], [0, 1, 0, 1])
     with pytest.raises(SkewError):
-        flip([0, 0, 0, 0])
+        threshold([1e-3, 2e-3, 3e-3, 4e-3], [1, 1, 1, 1])
+    with pytest.raises(SkewError):
+        threshold([1e-3, 2e-3, 3e-3, 4e-3], [0, 0, 2, 1])
 
 
 def test_garbled_input_fails():
-    slow, fast = sweep(0.0, 1.0, rising=True)
-    broken = (slow[0][:-1], slow[1], slow[2])
+    inputs, values, decisions = held(0.0)
+    fast = ramp(0.0, 1.0)
     with pytest.raises(SkewError):
-        skew_error_mv(broken, [fast])
-    nan = (slow[0], np.where(np.arange(50) == 3, np.nan, slow[1]), slow[2])
+        skew_error_mv((inputs[:-1], values, decisions), [fast])
     with pytest.raises(SkewError):
-        skew_error_mv(nan, [fast])
+        skew_error_mv((inputs, np.where(np.arange(12) == 3, np.nan, values), decisions), [fast])
     with pytest.raises(SkewError):
-        skew_error_mv(slow, [])
+        skew_error_mv((inputs, values, decisions), [])
+    with pytest.raises(SkewError):
+        skew_error_mv((inputs, -values, decisions), [fast])
