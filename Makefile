@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test gain sine convert ron clean
+.PHONY: all netlists rtl test gain sine convert speed ron clean
 
 RTL := rtl/pipe_align.sv rtl/gap_correct.sv rtl/gap_estimator.sv rtl/pipe_digital.sv
 
@@ -33,17 +33,21 @@ test: all
 	python3 -m pytest -q tests
 	signoff run signoff/adc.toml
 
-# whole-converter benches, too long for CI: make sine, make convert CORNER=slow_hot
+# whole-converter benches one at a time: make convert CORNER=slow_hot
 CORNER ?= tt
 
 gain: all
-	signoff sim benches/converter.toml gain --corner $(CORNER)
+	signoff sim signoff/adc.toml gain --corner $(CORNER)
 
 sine: all
-	signoff sim benches/converter.toml sine --corner $(CORNER)
+	signoff sim signoff/adc.toml sine --corner tt
 
 convert: all
-	signoff sim benches/converter.toml convert --corner $(CORNER)
+	signoff sim signoff/adc.toml convert --corner $(CORNER)
+
+# cost of a whole-converter clock cycle from ngspice's statistics
+speed: all
+	signoff sim benches/speed.toml speed --corner tt
 
 # on-resistance of every switch at slow_cold, recorded in doc/switch_on_resistance.rst
 ron: netlists

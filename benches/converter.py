@@ -60,9 +60,9 @@ def held_levels(levels, first):
 
 
 def deck(corner, differential, stop_ns, cosim=True, supply_ramp_ns=100.0, extra_save=()):
-    """differential is a list of PWL points (ns, V) or a source value such as SIN(...)."""
     """A whole-converter deck: sources with their real impedances, the
-    clock through a kit inverter, adc_pipe, and the logic through d_cosim."""
+    clock through a kit inverter, adc_pipe, and the logic through d_cosim.
+    differential is a list of PWL points (ns, V) or a source value such as SIN(...)."""
     vdd = corner.vdd
     # every run starts from zero with the supply ramping, so no operating
     # point is solved (a failed one would silently leave latches metastable)
@@ -86,9 +86,10 @@ def deck(corner, differential, stop_ns, cosim=True, supply_ramp_ns=100.0, extra_
         f".include {corner.netlist}",
         f".include {ROOT}/spice/adc_pipe.sp",
         "",
-        "* A whole-converter run is long: KLU, and the default relative tolerance",
-        "* in place of the block benches' 1e-4, which halves its time",
-        ".option klu reltol=1e-3",
+        "* Sparse in place of KLU, which fails a few timepoints a cycle here after",
+        "* about 100 Newton iterations each, and the default relative tolerance in",
+        "* place of the block benches' 1e-4",
+        ".option noklu reltol=1e-3",
         "",
         "* supply and references, each through its source impedance; the",
         "* references follow the supply ramp",
@@ -136,6 +137,7 @@ def deck(corner, differential, stop_ns, cosim=True, supply_ramp_ns=100.0, extra_
         "save " + " ".join(saved),
         f"tran 1n {stop_ns * 1e-9:.6e} uic",
         "wrdata run.dat " + " ".join(saved),
+        "rusage all",
         ".endc",
         ".end",
     ]

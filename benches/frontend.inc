@@ -1,7 +1,7 @@
 * Stage 1 in place: bench sources, clock through a kit inverter, clock
 * generator, bias, stage 1 and its real load (stage 2, itself loaded by a
-* shared stage's sampling capacitors). The deck sets the parameter period
-* and drives the node diff with the differential input.
+* shared stage's sampling capacitors). The deck drives the master clock
+* clkin and the node diff with the differential input.
 
 .include spice/stage.sp
 .include spice/stage1.sp
@@ -26,15 +26,14 @@ bsn sn 0 v = v(cm) - v(diff)/2
 rsp sp vinp 50
 rsn sn vinn 50
 
-* master clock, 200 ps edges, through a kit inverter
-vclk clkin 0 PULSE({vdd} 0 2n 200p 200p {period/2 - 200p} {period})
+* master clock through a kit inverter; the deck drives clkin with 200 ps edges
 xclkbuf clk clkin vdd vss sg13g2_inv_4
 
-xclk clk ph1 ph1e ph2 ph2e ph1b ph1eb ph2b ph2eb vdd vss clockgen
+xclk clk ph1 ph1b ph1e ph2 ph2b ph2e st1 st2 vdd vss clockgen
 xbias ibias vbp vbpc vbnc vbn vbcm vdd vss bias
 
-xs1 vinp vinn r1p r1n d1 d1b vrefp vrefn vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b
-+ vbp vbpc vbnc vbn vbcm vdd vss stage1
-xs2 r1p r1n r2p r2n d2 d2b vrefp vrefn vcm vcmi ph2 ph2b ph2e ph2eb ph1 ph1b
-+ vbp vbpc vbnc vbn vbcm vdd vss stage2
+xs1 vinp vinn r1p r1n d1 d1b vrefp vrefn vcm vcmi ph1 ph1b ph1e ph2 ph2b st1
++ gs1p gs1n gf1p gf1n vbp vbpc vbnc vbn vbcm vdd vss stage1
+xs2 r1p r1n r2p r2n d2 d2b vrefp vrefn vcm vcmi ph2 ph2b ph2e ph1 ph1b st2
++ gs2p gs2n gf2p gf2n vbp vbpc vbnc vbn vbcm vdd vss stage2
 xload r2p r2p r2n r2n vcmi vcmi caparray

@@ -32,7 +32,7 @@ Venb enb 0 PULSE({vdd} 0 1n 100p 100p 24n 50n)
 Vbootin bootin 0 {level - 5m}
 Vbootout bootout_source 0 {level + 5m}
 Vbootmeter bootout_source bootout 0
-Xboot bootin bootout en enb vdd 0 bootstrap
+Xboot bootin bootout bootgate en enb vdd 0 bootstrap
 
 * DAC switches held on
 Vnin nin 0 {level - 5m}

@@ -1,31 +1,67 @@
 * settle: first MDAC residue after a full-scale step, normal against slow clock
 .include benches/frontend.inc
-.param period=50n
+.param period=50n hold=50n
 
-* input steps from -0.39 V to +0.39 V in the ph2 ahead of the fourth sample
-vdiff diff 0 PWL(0 -0.39 {2n + 2.75*period} -0.39 {2n + 2.75*period + 0.5n} 0.39)
+* Master clock: nine periods of start-up, then periods of hold. The step
+* lands in the ph2 ahead of the tenth sample, whose residue is read where
+* stage 2 takes it; the slow run stretches that sample's period to 200 ns.
+vclk clkin 0 PWL(0 {vdd} {2n} {vdd} {2n + 200p} 0 {2n + period/2} 0
++ {2n + period/2 + 200p} {vdd} {2n + 1*period} {vdd} {2n + 1*period + 200p} 0
++ {2n + 1*period + period/2} 0 {2n + 1*period + period/2 + 200p} {vdd}
++ {2n + 2*period} {vdd} {2n + 2*period + 200p} 0 {2n + 2*period + period/2} 0
++ {2n + 2*period + period/2 + 200p} {vdd} {2n + 3*period} {vdd}
++ {2n + 3*period + 200p} 0 {2n + 3*period + period/2} 0
++ {2n + 3*period + period/2 + 200p} {vdd} {2n + 4*period} {vdd}
++ {2n + 4*period + 200p} 0 {2n + 4*period + period/2} 0
++ {2n + 4*period + period/2 + 200p} {vdd} {2n + 5*period} {vdd}
++ {2n + 5*period + 200p} 0 {2n + 5*period + period/2} 0
++ {2n + 5*period + period/2 + 200p} {vdd} {2n + 6*period} {vdd}
++ {2n + 6*period + 200p} 0 {2n + 6*period + period/2} 0
++ {2n + 6*period + period/2 + 200p} {vdd} {2n + 7*period} {vdd}
++ {2n + 7*period + 200p} 0 {2n + 7*period + period/2} 0
++ {2n + 7*period + period/2 + 200p} {vdd} {2n + 8*period} {vdd}
++ {2n + 8*period + 200p} 0 {2n + 8*period + period/2} 0
++ {2n + 8*period + period/2 + 200p} {vdd} {2n + 9*period} {vdd}
++ {2n + 9*period + 200p} 0 {2n + 9*period + hold/2} 0
++ {2n + 9*period + hold/2 + 200p} {vdd} {2n + 9*period + 1*hold} {vdd}
++ {2n + 9*period + 1*hold + 200p} 0 {2n + 9*period + 1*hold + hold/2} 0
++ {2n + 9*period + 1*hold + hold/2 + 200p} {vdd})
+
+vdiff diff 0 PWL(0 -0.39 {2n + 8.75*period} -0.39 {2n + 8.75*period + 0.5n} 0.39)
 
 .control
 set num_threads=1
-save v(r1p) v(r1n) v(ph2e) v(vdd)
+save v(r1p) v(r1n) v(ph2e) v(vdd) v(vcm)
+let limit_mv = 10
 
-* residue of the fourth sample where stage 2 takes it, at the fall of ph2e
-* that ends stage 1's fourth amplify phase
-tran 1n 260n uic
+* normal clock
+tran 1n 510n uic
 let half = v(vdd)[0]/2
 set threshold = $&half
 let residue = v(r1p) - v(r1n)
-meas tran tfast when v(ph2e)=$threshold fall=1 td=190n
+let common = (v(r1p) + v(r1n))/2 - v(vcm)
+meas tran tfast when v(ph2e)=$threshold fall=1 td=482n
 meas tran fast find residue at=tfast
+meas tran cmfast find common at=tfast
 set fastv = $&fast
 
-alterparam period=200n
+* slow clock in the sample read
+alterparam hold=200n
 reset
-tran 1n 860n uic
+tran 1n 662n uic
 let residue = v(r1p) - v(r1n)
-meas tran tslow when v(ph2e)=$threshold fall=1 td=640n
+let common = (v(r1p) + v(r1n))/2 - v(vcm)
+meas tran tslow when v(ph2e)=$threshold fall=1 td=572n
 meas tran slow find residue at=tslow
-let error_mv = abs($fastv - slow)*1000
-echo "error_mv = $&error_mv"
+meas tran cmslow find common at=tslow
+
+let cm_mv = 1000*max(abs(cmfast), abs(cmslow))
+echo "cm_mv = $&cm_mv"
+if cm_mv > limit_mv
+  echo "settle: output common mode $&cm_mv mV from vcm at the reading, the stage has not started up"
+else
+  let error_mv = abs($fastv - slow)*1000
+  echo "error_mv = $&error_mv"
+end
 .endc
 .end

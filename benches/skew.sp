@@ -1,6 +1,7 @@
 * skew: comparator against MDAC sampling at stage 1, fast ramps against a slow one
 .include benches/frontend.inc
 .param period=50n
+vclk clkin 0 PULSE({vdd} 0 2n 200p 200p {period/2 - 200p} {period})
 
 * Stage 1 samples near tsample + n periods. Each section has 30 samples:
 * first a slow staircase of 0.8 mV steps (the reference), then ramps of

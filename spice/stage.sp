@@ -1,33 +1,35 @@
-* One flip-around MDAC with its comparator, switches and DAC drive
+* One flip-around MDAC with its comparator and switches
 *
 * scale multiplies the capacitor array, OTA, CMFB and switches (1 for stages
 * 3 to 9, 2 for stage 2, 4 for stage 1). The comparator is the same in every
 * stage. The phases are the stage's own: phs samples, phse is the early copy
-* that opens the top plates first, pha amplifies.
+* that opens the top plates first, pha amplifies, strobe fires the
+* comparator's latch inside pha. gsp, gsn, gfp and gfn are the boosted gates
+* of the sampling and flip switches, brought out for the final comparator.
 
 .subckt stage vinp vinn voutp voutn d db vrefp vrefn vcm vcmi
-+ phs phsb phse phseb pha phab vbp vbpc vbnc vbn vbcm vdd vss
++ phs phsb phse pha phab strobe gsp gsn gfp gfn vbp vbpc vbnc vbn vbcm vdd vss
 + scale=1 cwire=10f
 
 * capacitors: C1 = 11 units, C2 = 14 units a side
 xcap c1p c2p c1n c2n topp topn caparray m={scale}
 
-* bottom-plate sampling of both capacitors of each side
-xsc1p vinp c1p phs phsb vdd vss bootstrap m={scale}
-xsc2p vinp c2p phs phsb vdd vss bootstrap m={scale}
-xsc1n vinn c1n phs phsb vdd vss bootstrap m={scale}
-xsc2n vinn c2n phs phsb vdd vss bootstrap m={scale}
+* bottom-plate sampling: one bootstrap a side drives both capacitors'
+* switches, C1's sized with its capacitance so that both sides' RC match
+xsc2p vinp c2p gsp phs phsb vdd vss bootstrap m={scale}
+xsc1p c1p vinp gsp gsp vdd vss switch_n m={scale}
+xsc2n vinn c2n gsn phs phsb vdd vss bootstrap m={scale}
+xsc1n c1n vinn gsn gsn vdd vss switch_n m={scale}
 
 * top plates to vcmi, opened first by the early phase
-xtopp topp vcmi phse phseb vdd vss switch_n m={scale}
-xtopn topn vcmi phse phseb vdd vss switch_n m={scale}
+xtopp topp vcmi phse phse vdd vss switch_n m={scale}
+xtopn topn vcmi phse phse vdd vss switch_n m={scale}
 
 * C2 flips around the OTA in the amplify phase
-xflipp voutp c2p pha phab vdd vss bootstrap m={scale}
-xflipn voutn c2n pha phab vdd vss bootstrap m={scale}
+xflipp voutp c2p gfp pha phab vdd vss bootstrap m={scale}
+xflipn voutn c2n gfn pha phab vdd vss bootstrap m={scale}
 
-* C1 to the references by the decision
-xdac d db pha gpp gnp gpn gnn vdd vss dacdrive
+* C1 to the references, driven by the comparator's strobed latch
 xrpp c1p vrefp gpp gpp vdd vss switch_p m={scale}
 xrnp c1p vrefn gnp gnp vdd vss switch_n m={scale}
 xrpn c1n vrefp gpn gpn vdd vss switch_p m={scale}
@@ -41,8 +43,9 @@ xcmfb voutp voutn cmctl vcm vbcm phs phsb pha phab vdd vss cmfb m={scale}
 * weak switch is enough, since it only has to hold the open-loop OTA off the rails
 xrst voutp voutn phs phsb vdd vss switch_n m={scale}
 
-* decision on the stage input, strobed by the early sampling phase
-xcmp vinp vinn vcm vcmi phse pha d db vbp vdd vss comparator
+* decision on the stage input, held on the level shift by the early phase;
+* its input side shorts through the flip switch's boosted gate
+xcmp vinp vinn vcmi gsp gsn gfp phse strobe d db gpp gnp gpn gnn vbp vdd vss comparator
 
 * estimated wire loads
 cwtp topp vss {cwire/2}

@@ -4,7 +4,7 @@
 * wire loads with it.
 
 .subckt stage1 vinp vinn voutp voutn d db vrefp vrefn vcm vcmi
-+ phs phsb phse phseb pha phab vbp vbpc vbnc vbn vbcm vdd vss
++ phs phsb phse pha phab strobe gsp gsn gfp gfn vbp vbpc vbnc vbn vbcm vdd vss
 xs vinp vinn voutp voutn d db vrefp vrefn vcm vcmi
-+ phs phsb phse phseb pha phab vbp vbpc vbnc vbn vbcm vdd vss stage scale=4 cwire=30f
++ phs phsb phse pha phab strobe gsp gsn gfp gfn vbp vbpc vbnc vbn vbcm vdd vss stage scale=4 cwire=30f
 .ends stage1
