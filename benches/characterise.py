@@ -4,11 +4,14 @@ decision read at the real sampling instants."""
 
 import numpy as np
 
-from benches.converter import PERIOD_NS, CLOCK_DELAY_NS, deck, held_levels, pipe_samples, read_data, run
+from benches.converter import (BenchError, CLOCK_DELAY_NS, PERIOD_NS, check_started, deck, held_levels,
+                               pipe_samples, read_data)
 from measure.characterise import fit_stage, gaps_from_stages
 
-SETTLE_SAMPLES = 6
-LEVELS = 24
+# the first sample read is the tenth after the 100 ns supply ramp
+START_SAMPLES = 12
+LEVELS = 16
+DRAIN = 7
 
 
 def levels():
@@ -17,19 +20,25 @@ def levels():
     return 0.38 * (2 * fractions - 1)
 
 
-def characterise(corner):
+def held_deck(corner):
     values = levels()
-    inputs = np.concatenate([np.full(SETTLE_SAMPLES, values[0]), values])
-    stop = CLOCK_DELAY_NS + (len(inputs) + 7) * PERIOD_NS
-    text = deck(corner, held_levels(inputs, 0), stop, cosim=False)
-    data = read_data(run(corner, text, "characterise") / "run.dat")
-    samples = pipe_samples(data, corner.vdd, LEVELS, first=SETTLE_SAMPLES)
-    return [fit_stage(samples["inputs"][k], samples["residues"][k], samples["decisions"][k])
-            for k in range(9)]
+    inputs = np.concatenate([np.full(START_SAMPLES, values[0]), values])
+    stop = CLOCK_DELAY_NS + (len(inputs) + DRAIN) * PERIOD_NS
+    return deck(corner, held_levels(inputs, 0), stop, cosim=False)
 
 
-def write_gaps(corner, stages):
-    """Gaps of the characterised stages into gaps.txt, where the logic loads them."""
+def fit_folder(corner, folder):
+    """Stage fits from a finished held-input run."""
+    data = read_data(folder / "run.dat")
+    samples = pipe_samples(data, corner.vdd, LEVELS, first=START_SAMPLES)
+    check_started(data, samples, corner.vdd)
+    try:
+        return [fit_stage(samples["inputs"][k], samples["residues"][k], samples["decisions"][k])
+                for k in range(9)]
+    except ValueError as error:
+        raise BenchError(f"characterisation: {error}") from None
+
+
+def gaps_of(stages):
     gaps, _ = gaps_from_stages([s["gain"] for s in stages], [s["step"] for s in stages])
-    (corner.folder / "gaps.txt").write_text("".join(f"{gap:.6f}\n" for gap in gaps))
     return gaps

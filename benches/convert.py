@@ -8,41 +8,42 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.characterise import characterise, write_gaps  # noqa: E402
+from benches.characterise import gaps_of  # noqa: E402
 from benches.converter import (BenchError, CLOCK_DELAY_NS, Corner, PERIOD_NS, change_time,  # noqa: E402
-                               deck, print_figure, read_data, run_all, run_codes)
+                               check_started, deck, pipe_samples, print_figure, read_data, run_all, run_codes)
+from measure.characterise import fit_stage  # noqa: E402
 from measure.linearity import ramp_dnl, staircase_error  # noqa: E402
 
 RAMP_UP_NS = 500.0
 STARTUP_CYCLES = 20
+STAIR_FIRST = 22
 STAIR_LEVELS = 17
 STAIR_HOLD = 2
 STAIR_SPAN = 0.39
-RAMP_POINTS = 192
-RAMP_CHUNKS = 3
-RAMP_SPAN = 18.75e-3
+RAMP_POINTS = 96
+RAMP_PIECES = 2
+RAMP_SPAN = 12.5e-3
 WARM_UP = 12
 DRAIN = 9
 
 
 def staircase():
     """Rest at the first level through the supply ramp and start-up, then
-    each level held for two samples; the second sample of each is read."""
-    first = int(RAMP_UP_NS / PERIOD_NS) + STARTUP_CYCLES + 2
+    each level held for two samples."""
     levels = np.linspace(-STAIR_SPAN, STAIR_SPAN, STAIR_LEVELS)
     points = [(0.0, levels[0])]
     for i in range(1, STAIR_LEVELS):
-        start = change_time(first + i * STAIR_HOLD)
+        start = change_time(STAIR_FIRST + i * STAIR_HOLD)
         points += [(start, levels[i - 1]), (start + 0.5, levels[i])]
-    return points, levels, first
+    return points, np.repeat(levels, STAIR_HOLD)
 
 
-def ramp_share(chunk):
-    """Input of one share of the slow ramp: held during the warm-up, then
-    rising so that the share's samples continue the whole ramp."""
-    share = RAMP_POINTS // RAMP_CHUNKS
+def ramp_piece(piece):
+    """Input of one piece of the slow ramp: held during the warm-up, then
+    rising so that the piece's samples continue the whole ramp."""
+    share = RAMP_POINTS // RAMP_PIECES
     slope = 2 * RAMP_SPAN / (RAMP_POINTS * PERIOD_NS)
-    origin = CLOCK_DELAY_NS + (WARM_UP - chunk * share) * PERIOD_NS
+    origin = CLOCK_DELAY_NS + (WARM_UP - piece * share) * PERIOD_NS
 
     def level(t):
         return -RAMP_SPAN + slope * (t - origin)
@@ -65,44 +66,59 @@ def power_mw(data, vdd, start, stop):
     return 1e3 * np.trapezoid(delivered[window], time[window]) / (time[window][-1] - time[window][0])
 
 
+def startup_error_mv(data, samples, index):
+    """Largest distance of an OTA output common mode from vcm at the readings of sample index."""
+    time = data["time"]
+    errors = []
+    for k in range(1, 10):
+        instant = samples["instants"][k][index]
+        common = np.interp(instant, time, (data[f"v(xadc.r{k}p)"] + data[f"v(xadc.r{k}n)"]) / 2)
+        errors.append(abs(common - np.interp(instant, time, data["v(vcm)"])))
+    return 1e3 * max(errors)
+
+
 def main():
     corner = Corner()
-    gaps = write_gaps(corner, characterise(corner))
-    print_figure("gap1_raw", gaps[0])
 
-    stairs, levels, first_stair = staircase()
-    last_stair = first_stair + STAIR_LEVELS * STAIR_HOLD
-    decks = {"staircase": deck(corner, stairs, CLOCK_DELAY_NS + (last_stair + DRAIN) * PERIOD_NS,
+    # The staircase also characterises the stages, so its run and the ramp's
+    # pieces go side by side and the ramp is corrected afterwards.
+    stairs, inputs = staircase()
+    count = STAIR_LEVELS * STAIR_HOLD
+    decks = {"staircase": deck(corner, stairs, CLOCK_DELAY_NS + (STAIR_FIRST + count + DRAIN) * PERIOD_NS,
                                supply_ramp_ns=RAMP_UP_NS)}
-    for chunk in range(RAMP_CHUNKS):
-        points, share = ramp_share(chunk)
-        decks[f"ramp{chunk}"] = deck(corner, points, CLOCK_DELAY_NS + (WARM_UP + share + DRAIN) * PERIOD_NS)
+    for piece in range(RAMP_PIECES):
+        points, share = ramp_piece(piece)
+        decks[f"ramp{piece}"] = deck(corner, points, CLOCK_DELAY_NS + (WARM_UP + share + DRAIN) * PERIOD_NS)
     folders = run_all(corner, decks)
 
     # start-up: common mode of every OTA output 20 cycles after the supply ramp
-    first = int(RAMP_UP_NS / PERIOD_NS) + 2
-    samples, codes = run_codes(corner, folders["staircase"], first, last_stair - first)
     data = read_data(folders["staircase"] / "run.dat")
-    time = data["time"]
-    settled = int(RAMP_UP_NS / PERIOD_NS) + STARTUP_CYCLES - first
-    errors = []
-    for k in range(1, 10):
-        instant = samples["instants"][k][settled]
-        common = np.interp(instant, time, (data[f"v(xadc.r{k}p)"] + data[f"v(xadc.r{k}n)"]) / 2)
-        errors.append(abs(common - np.interp(instant, time, data["v(vcm)"])))
-    print_figure("startup_cm_mv", 1e3 * max(errors))
+    ramp_cycles = int(RAMP_UP_NS / PERIOD_NS)
+    first = ramp_cycles + 2
+    every = pipe_samples(data, corner.vdd, STAIR_FIRST + count - first, first=first)
+    print_figure("startup_cm_mv", startup_error_mv(data, every, ramp_cycles + STARTUP_CYCLES - first))
 
-    stair_samples = first_stair - first + STAIR_HOLD * np.arange(STAIR_LEVELS) + STAIR_HOLD - 1
-    print_figure("code_error_lsb", staircase_error(levels, codes[stair_samples]))
+    samples = pipe_samples(data, corner.vdd, count, first=STAIR_FIRST)
+    check_started(data, samples, corner.vdd)
+    try:
+        stages = [fit_stage(samples["inputs"][k], samples["residues"][k], samples["decisions"][k])
+                  for k in range(9)]
+    except ValueError as error:
+        raise BenchError(f"characterisation on the staircase: {error}") from None
+    gaps = gaps_of(stages)
+    print_figure("gap1_raw", gaps[0])
 
-    start = samples["instants"][0][first_stair - first] - 0.5 * PERIOD_NS * 1e-9
-    stop = samples["instants"][0][last_stair - first - 1] + 0.5 * PERIOD_NS * 1e-9
+    _, codes = run_codes(corner, folders["staircase"], STAIR_FIRST, count, gaps)
+    print_figure("code_error_lsb", staircase_error(inputs, codes))
+
+    start = samples["instants"][0][0] - 0.5 * PERIOD_NS * 1e-9
+    stop = samples["instants"][0][-1] + 0.5 * PERIOD_NS * 1e-9
     print_figure("power_mw", power_mw(data, corner.vdd, start, stop))
 
-    ramp = np.concatenate([run_codes(corner, folders[f"ramp{chunk}"], WARM_UP, RAMP_POINTS // RAMP_CHUNKS)[1]
-                           for chunk in range(RAMP_CHUNKS)])
-    linearity = ramp_dnl(ramp)
-    # corrected with characterised gaps, not yet with the estimator's
+    ramp = [run_codes(corner, folders[f"ramp{piece}"], WARM_UP, RAMP_POINTS // RAMP_PIECES, gaps)[1]
+            for piece in range(RAMP_PIECES)]
+    linearity = ramp_dnl(np.concatenate(ramp))
+    # corrected with characterised gaps until the model gives the estimator's
     print_figure("dnl_characterised_lsb", linearity["dnl_lsb"])
     print_figure("missing_codes_characterised", linearity["missing_codes"])
 

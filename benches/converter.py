@@ -1,7 +1,6 @@
 """Whole-converter runs in ngspice, shared by the gain, convert and sine benches."""
 
 import os
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -12,12 +11,18 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.correction import raw_word  # noqa: E402
+from measure.correction import correct, raw_word  # noqa: E402
 
 PERIOD_NS = 50.0
 CLOCK_DELAY_NS = 2.0
 FULL_SCALE = 0.8
 STAGES = 9
+
+COMMON_MODE_LIMIT = 0.010
+
+# gaps the logic holds in a piece that runs beside the characterisation
+# (ideal stages at G = 1.775); its raw words are corrected afterwards
+DESIGN_GAPS = (359.272, 169.956, 79.525, 36.690, 16.614, 7.332, 3.117, 1.249, 0.450)
 
 
 class BenchError(RuntimeError):
@@ -175,12 +180,13 @@ def read_codes(path):
 
 
 def align_codes(records, samples, first):
-    """Codes of samples first, first+1, ... in the order pipe_samples gives
-    them, each checked against the raw word captured from the decisions."""
+    """Raw words and codes of samples first, first+1, ... in the order
+    pipe_samples gives them, each raw word checked against the decisions."""
     period = PERIOD_NS
     numbers = np.rint((records[:, 1] - CLOCK_DELAY_NS) / period - 0.5).astype(int)
     count = samples["decisions"].shape[1]
     expected = raw_word(samples["decisions"].T)
+    raws = np.full(count, -1)
     codes = np.full(count, -1)
     for number, raw, code in zip(numbers, records[:, 2].astype(int), records[:, 3].astype(int)):
         index = number - first
@@ -188,18 +194,17 @@ def align_codes(records, samples, first):
             if raw != expected[index]:
                 raise BenchError(f"sample {number}: the logic captured raw {raw}, "
                                  f"the decisions give {expected[index]}")
+            raws[index] = raw
             codes[index] = code
-    return codes
+    return raws, codes
 
 
-def run(corner, text, name):
-    """Runs one deck in its own folder under the bench's, next to a copy of
-    the bench's gaps.txt; any ngspice error voids it. Returns the folder."""
+def run(corner, text, name, gaps=DESIGN_GAPS):
+    """Runs one deck in its own folder under the bench's, with the gaps that
+    the logic loads; any ngspice error voids it. Returns the folder."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    gaps = corner.folder / "gaps.txt"
-    if gaps.exists():
-        shutil.copy(gaps, folder / "gaps.txt")
+    (folder / "gaps.txt").write_text("".join(f"{gap:.6f}\n" for gap in gaps))
     (folder / "run.sp").write_text(text)
     log = folder / "run.log"
     env = dict(os.environ, PDK="ihp-sg13g2")
@@ -288,15 +293,36 @@ def pipe_samples(data, vdd, count, first=0):
             "residues": residues, "decisions": decisions}
 
 
+def check_started(data, samples, vdd, limit=COMMON_MODE_LIMIT):
+    """Fails unless every OTA's output common mode sits within limit of vcm
+    where its first sample is read."""
+    time = data["time"]
+    for k in range(1, 10):
+        instant = samples["instants"][k][0]
+        common = np.interp(instant, time, (data[f"v(xadc.r{k}p)"] + data[f"v(xadc.r{k}n)"]) / 2)
+        error = abs(common - np.interp(instant, time, data["v(vcm)"]))
+        if error > limit:
+            raise BenchError(f"stage {k}'s output common mode is {1e3 * error:.1f} mV from vcm "
+                             f"at its first reading: the pipe has not started up")
+
+
 def print_figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def run_codes(corner, folder, first, count):
-    """Samples first..first+count-1 of one run: their way through the pipe
-    and the logic's code for each, checked against the decisions."""
-    samples = pipe_samples(read_data(folder / "run.dat"), corner.vdd, count, first=first)
-    codes = align_codes(read_codes(folder / "codes.txt"), samples, first)
-    if (codes < 0).any():
-        raise BenchError(f"{folder.name}: the logic gave no code for {(codes < 0).sum()} samples")
+def run_codes(corner, folder, first, count, gaps):
+    """Samples first..first+count-1 of one run: their way through the pipe,
+    the raw words the logic captured (checked against the decisions) and
+    their codes corrected with gaps. Every OTA must have started up by the
+    first sample. The pieces of a record run beside the
+    characterisation, so their logic holds the design gaps and the raw words
+    are corrected again here, code for code as the RTL does (measure.correction,
+    held to the RTL by the logic bench's d_cosim deck)."""
+    data = read_data(folder / "run.dat")
+    samples = pipe_samples(data, corner.vdd, count, first=first)
+    check_started(data, samples, corner.vdd)
+    raws, _ = align_codes(read_codes(folder / "codes.txt"), samples, first)
+    if (raws < 0).any():
+        raise BenchError(f"{folder.name}: the logic gave no code for {(raws < 0).sum()} samples")
+    codes, _ = correct(raws, gaps)
     return samples, codes

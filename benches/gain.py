@@ -5,15 +5,18 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.characterise import characterise  # noqa: E402
-from benches.converter import BenchError, Corner, print_figure  # noqa: E402
+from benches.characterise import fit_folder, held_deck  # noqa: E402
+from benches.converter import BenchError, Corner, print_figure, run  # noqa: E402
 
 
 def main():
     corner = Corner()
-    stages = characterise(corner)
+    stages = fit_folder(corner, run(corner, held_deck(corner), "characterise"))
     for k, stage in enumerate(stages, start=1):
         print_figure(f"stage{k}", stage["gain"])
+    for k, stage in enumerate(stages, start=1):
+        print_figure(f"offset{k}_mv", 1e3 * stage["offset"])
+        print_figure(f"fit_residual{k}_mv", 1e3 * stage["residual"])
 
 
 if __name__ == "__main__":
