@@ -1,51 +1,42 @@
 Whole-converter run time
 ========================
 
-The whole converter does not simulate fast enough for CI. The plan allowed
-3.8 s a clock cycle; the first cut takes far longer.
+The whole converter has to convert inside CI: a 256-sample sine at tt and a
+staircase and a ramp at every corner, about 1,300 clock cycles in all. We
+budget it in transistor-iterations a clock cycle (transistors times Newton
+iterations a cycle, at most 1.3 million at tt), because CPU seconds move by a
+factor of two with the machine and its load while the iteration count does
+not.
 
-What was seen
--------------
+How it is measured
+------------------
 
-All runs at tt, KLU, reltol 1e-3, a sine input, transient from zero with
-uic, on a machine that had two or three other ngspice jobs running:
+``make speed`` runs the whole converter at tt twice side by side from the
+supply ramp, with a 9.5 MHz full-scale sine and the logic through d_cosim,
+once for six clock cycles and once for eleven. The difference of ngspice's own
+statistics (``rusage all``) between the two runs is the cost of five cycles
+after start-up. The transistor count comes from the netlists
+(``measure/netlist.py``).
 
-=====================================  ======  ===========  ===============
-Deck                                   Cycles  Iterations   Wall time
-                                               a timepoint
-=====================================  ======  ===========  ===============
-stage 1 to 3 in place (frontend.inc)   3.2     5.3          36 s
-adc_pipe, stages 1 to 3 only           3.2     13.6         109 s
-adc_pipe, whole, no d_cosim            3.2     13.1         298 s
-adc_pipe, whole, with d_cosim          10      15.6         844 s
-=====================================  ======  ===========  ===============
+Where the time went
+-------------------
 
-The whole converter holds about 1,740 PSP transistors (nine stages of about
-175, the clock generator with 96 and the final comparator with 64), and each
-Newton iteration costs about 14 ms of which 90% is the model's evaluation.
-Apart from the device count, the converter needs almost three times as many
-Newton iterations a timepoint as the front-end deck built from the same
-cells. In the three-stage adc_pipe deck the count fell back to 5.4 when
-either the final comparator or the 100 fF wire load of ph1 was removed, but
-the whole pipe stayed at 13 without the phase wire loads, so the cause is not
-found yet.
+The first cut used KLU. KLU fails a few timepoints a cycle in this circuit,
+each after about 100 Newton iterations, so a cycle took four times the
+iterations of the same deck under Sparse 1.3. Device evaluation of the PSP
+models is about 90% of the time, at roughly 10 µs a transistor an iteration
+on this machine, so after the solver the transistor count is what is left to
+cut.
 
-Two more effects were found on the way and fixed in the benches. d_cosim
-makes ngspice cut trtol from 7 to 1 for the whole circuit, which the decks
-undo with ``set xtrtol=7``. References made by B-sources from the supply
-doubled the Newton iterations, so the decks use PWL sources that follow the
-supply ramp.
+================================  =====  ==========  =========  ==========  ======  ==========
+Design and solver                 Tran-  Timepoints  Rejected   Iterations  CPU s   Transistor
+                                  sis-   a cycle     a cycle    a cycle     a       iterations
+                                  tors                                      cycle   a cycle
+================================  =====  ==========  =========  ==========  ======  ==========
+first cut, KLU (as landed)        1,687  394.6       102.8      5,151       90.8    8.69 M
+first cut, Sparse                 1,687  287.0       69.2       1,160       19.8    1.96 M
+================================  =====  ==========  =========  ==========  ======  ==========
 
-What was done
--------------
-
-The benches that need the whole converter (sine and convert) run outside CI,
-from ``benches/converter.toml`` by ``make sine`` and ``make convert``. They
-split a record into runs that go side by side (eight for the sine), each
-with its own warm-up. The rows that only they can fill stay in
-signoff/pending. The gain bench, one short whole-converter run a corner with
-held inputs, stays in CI.
-
-Next steps are fewer transistors (the comparator has 64, the clock generator
-96, and the two sampling switches of one side can share one bootstrap
-circuit) and finding what costs the Newton iterations.
+Both rows are ``make speed`` at tt on the landed first cut (the second with
+``.option noklu`` in the whole-converter deck), with two to four other
+simulations running on the machine.
