@@ -13,6 +13,7 @@ from benches.converter import (BenchError, CLOCK_DELAY_NS, Corner, PERIOD_NS, ch
                                check_started, deck, pipe_samples, print_figure, read_data, run_all, run_codes)
 from measure.characterise import fit_stage  # noqa: E402
 from measure.linearity import ramp_dnl, staircase_error  # noqa: E402
+from measure.power import power_mw  # noqa: E402
 
 RAMP_UP_NS = 500.0
 STARTUP_CYCLES = 20
@@ -51,19 +52,6 @@ def ramp_piece(piece):
     hold = CLOCK_DELAY_NS + (WARM_UP - 0.5) * PERIOD_NS
     stop = CLOCK_DELAY_NS + (WARM_UP + share + DRAIN) * PERIOD_NS
     return [(0.0, level(hold)), (hold, level(hold)), (stop, level(stop))], share
-
-
-def power_mw(data, vdd, start, stop):
-    """Average power delivered by the supply and reference sources. The bias
-    current is sunk to ground by the bench, so its power is drawn from vdd."""
-    time = data["time"]
-    window = (time >= start) & (time <= stop)
-    if window.sum() < 10:
-        raise BenchError("too few points in the power window")
-    delivered = -(vdd * data["i(vdd)"] + (vdd / 2 + 0.2) * data["i(vrp)"]
-                  + (vdd / 2 - 0.2) * data["i(vrn)"] + vdd / 2 * data["i(vcm)"]
-                  + 0.3 * data["i(vcmi)"])
-    return 1e3 * np.trapezoid(delivered[window], time[window]) / (time[window][-1] - time[window][0])
 
 
 def startup_error_mv(data, samples, index):
@@ -113,7 +101,10 @@ def main():
 
     start = samples["instants"][0][0] - 0.5 * PERIOD_NS * 1e-9
     stop = samples["instants"][0][-1] + 0.5 * PERIOD_NS * 1e-9
-    print_figure("power_mw", power_mw(data, corner.vdd, start, stop))
+    try:
+        print_figure("power_mw", power_mw(data, corner.vdd, start, stop))
+    except ValueError as error:
+        raise BenchError(f"power: {error}") from None
 
     ramp = [run_codes(corner, folders[f"ramp{piece}"], WARM_UP, RAMP_POINTS // RAMP_PIECES, gaps)[1]
             for piece in range(RAMP_PIECES)]

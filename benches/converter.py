@@ -128,7 +128,7 @@ def deck(corner, differential, stop_ns, cosim=True, supply_ramp_ns=100.0, extra_
     saved = ["v(vinp)", "v(vinn)", "v(xadc.ph1e)", "v(xadc.ph2e)"]
     saved += [f"v(d{k})" for k in range(1, 11)]
     saved += [f"v(xadc.r{k}p)" for k in range(1, 10)] + [f"v(xadc.r{k}n)" for k in range(1, 10)]
-    saved += ["i(vdd)", "i(vrp)", "i(vrn)", "i(vcm)", "i(vcmi)", "v(vcm)"]
+    saved += ["i(vdd)", "i(vrp)", "i(vrn)", "i(vcm)", "i(vcmi)", "i(vsp)", "i(vsn)", "v(sp)", "v(sn)", "v(vcm)"]
     saved += list(extra_save)
     lines += [
         "",

@@ -106,3 +106,119 @@ the cases of a later review of the plan, which was done by reading alone.
        gaps the estimator reaches with both present.
      - Not built yet: the model has ideal comparators. Listed in
        signoff/pending under model.
+
+.. list-table:: Review of the first cut
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - The comparator fired its latch on a preamp that still tracked, so its
+       decision instant sat 249 to 437 ps ahead of the early edge over the
+       corners and comparator_skew read 0.64 to 8.34 mV.
+     - high
+     - The comparator holds its input on its level-shift capacitors, opened
+       on the early phase by an NMOS switch at vcmi like the MDAC's top
+       plate, and the latch is strobed later inside the amplify phase.
+     - Row comparator_skew at every corner, rising and falling ramps judged
+       apart (``benches/skew.sp``).
+   * - R3-2
+     - The settle bench read the fourth sample after a start from zero and
+       at slow_cold measured start-up, not settling.
+     - high
+     - The step lands before the tenth sample, and the bench prints no
+       figure when stage 1's output common mode is more than 10 mV from vcm
+       at the reading. Every whole-converter piece checks the same before
+       its first reading.
+     - Row settling_stage1 and the planted fault stage1_scale;
+       ``check_started`` in ``benches/converter.py``.
+   * - R3-3
+     - The whole converter took 85 to 98 CPU-s a clock cycle, because KLU
+       failed a few timepoints a cycle and the pipe held 1,687 transistors.
+     - high
+     - Sparse 1.3 in the whole-converter decks, one sampling bootstrap a
+       side, a comparator of at most 30 transistors with no bootstraps or
+       delay line of its own, and a clock generator of half the devices.
+     - ``make speed`` (``doc/notes/converter-run-time.rst``) and the gain,
+       convert and sine benches inside ``signoff run``.
+   * - R3-4
+     - A late decision reached the DAC, and the NAND SR latch could turn on
+       all four DAC switches for 130 ps at slow_cold.
+     - medium
+     - The DAC switches are driven from the strobed latch's own outputs,
+       which are both inactive before it resolves, and the strobe is high
+       only inside the amplify phase.
+     - The offset deck fails its run when opposite DAC drives are active
+       together, a 2 mV input included.
+   * - R3-5
+     - The estimator test judged the distance from the exact gap, not the
+       boundary error, and missed the two-level scene, G = 1.780 and the
+       design gaps computed with F = 1.
+     - medium
+     - Boundary error within ±0.2 raw unit, a loose window on the gap,
+       G = 1.775, 1.780 and 1.785, halves counted for each decision of the
+       stages ahead, design gaps with F.
+     - Row logic_bench (``benches/logic.sh``).
+   * - R3-6
+     - CI took 49 minutes on block benches alone.
+     - medium
+     - Offset under 20 CPU-s a sample, skew under 5 minutes a corner,
+       settle with a shared start-up.
+     - CI wall time and CPU by bench, recorded in the run-time note.
+   * - R3-7
+     - The README's main command ended in SIGNOFF ERROR: adc.toml had no
+       sine bench.
+     - low
+     - The gain, convert and sine benches are in ``signoff/adc.toml``.
+     - The README command, run on a clean clone.
+   * - R3-8
+     - The gain-boost loops and the sampling-phase common-mode loop had no
+       stability bench.
+     - medium
+     - The stability bench adds both.
+     - Rows stability_boost and stability_cm (worst over both phases).
+   * - R3-9
+     - A halves check against equal halves would stall the estimator on a
+       flat input, because the halves of an outer bin cover unequal widths
+       on the uneven backend.
+     - high
+     - The origin advances every block, each origin keeps its last accepted
+       estimate, and the halves are judged against the origin's learnt ratio
+       plus count noise.
+     - The logic bench's uniform and sine cases at the three gains, every
+       origin accepted at least once.
+   * - R3-10
+     - The cycle budget did not close at CI load.
+     - high
+     - Budget counted in transistor-iterations a cycle, records split only
+       where a piece would pass 30 minutes, the ramp at 96 points.
+     - ``make speed`` and the CI wall time.
+   * - R3-11
+     - The block-bench budget was too small.
+     - medium
+     - 5,000 CPU-s for the block benches.
+     - CPU by bench, recorded in the run-time note.
+   * - R3-12
+     - The plan still described a tracking comparator with one phase port.
+     - medium
+     - Sampled level shift with the mid-rail switches bootstrapped from the
+       stage's own drivers, and a port list that carries the new timing.
+     - Rows comparator_skew and comparator_offset_sigma at slow_cold and
+       fast_hot.
+   * - R3-13
+     - A valid signal taken from the SR latch races it and shorts the
+       references for one gate delay.
+     - low
+     - The SR latch only captures the decision for the logic.
+     - The offset deck's check of opposite DAC drives.
+   * - R3-14
+     - The logic synthesised to 47,283 cells and 4,392 flops and could not
+       be routed in CI.
+     - high
+     - One estimator datapath serves the four stages in turn, and per-origin
+       state is kept only where it pays.
+     - ``make synth`` (at most 1,500 flops and 15,000 cells).
