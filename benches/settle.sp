@@ -32,7 +32,6 @@ vdiff diff 0 PWL(0 -0.39 {2n + 8.75*period} -0.39 {2n + 8.75*period + 0.5n} 0.39
 .control
 set num_threads=1
 save v(r1p) v(r1n) v(ph2e) v(vdd) v(vcm)
-let limit_mv = 10
 
 * normal clock
 tran 1n 510n uic
@@ -44,6 +43,7 @@ meas tran tfast when v(ph2e)=$threshold fall=1 td=482n
 meas tran fast find residue at=tfast
 meas tran cmfast find common at=tfast
 set fastv = $&fast
+set cmfastv = $&cmfast
 
 * slow clock in the sample read
 alterparam hold=200n
@@ -55,9 +55,14 @@ meas tran tslow when v(ph2e)=$threshold fall=1 td=572n
 meas tran slow find residue at=tslow
 meas tran cmslow find common at=tslow
 
-let cm_mv = 1000*max(abs(cmfast), abs(cmslow))
+let cm_mv = 1000*abs($cmfastv)
+let cm_slow_mv = 1000*abs(cmslow)
+if cm_slow_mv > cm_mv
+  let cm_mv = cm_slow_mv
+end
 echo "cm_mv = $&cm_mv"
-if cm_mv > limit_mv
+* the stage must have started up: common mode within 10 mV of vcm
+if cm_mv > 10
   echo "settle: output common mode $&cm_mv mV from vcm at the reading, the stage has not started up"
 else
   let error_mv = abs($fastv - slow)*1000
