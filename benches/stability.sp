@@ -14,8 +14,6 @@ vcm vcm_src 0 {vdd/2}
 rcm vcm_src vcm 10
 vcmi vcmi_src 0 0.3
 rcmi vcmi_src vcmi 10
-ibias ibias 0 10u
-xbias ibias vbp vbpc vbnc vbn vbcm vdd vss bias
 
 * amplify phase held on
 vpha pha 0 {vdd}
@@ -23,9 +21,13 @@ vphab phab 0 0
 vphs phs 0 0
 vphsb phsb 0 {vdd}
 
-* one amplify-phase loop per placement, with the OTA outputs brought out so
-* that the probes sit between them and everything they drive
-.subckt loop outp_a outn_a outp outn vcm vcmi vbp vbpc vbnc vbn vbcm pha phab phs phsb vdd vss mult=1 cload=235f
+* One amplify-phase loop per placement, with the OTA outputs brought out so
+* that the probes sit between them and everything they drive. Every placement
+* has its own bias cell, because through a shared one the probes of one
+* placement moved the margins read at the others by up to 6 degrees.
+.subckt loop outp_a outn_a outp outn vcm vcmi pha phab phs phsb vdd vss mult=1 cload=235f
+ibias ibias 0 10u
+xbias ibias vbp vbpc vbnc vbn vbcm vdd vss bias
 xota inp inn outp_a outn_a cmctl vbp vbpc vbnc vbn vdd vss ota m={mult}
 xcmfb outp outn cmctl vcm vbcm phs phsb pha phab vdd vss cmfb m={mult}
 xcap c1p outp c1n outn inn inp caparray m={mult}
@@ -50,7 +52,9 @@ ldcm cmx cmctl 1e6
 * outputs and the CMFB refreshes Cs, so only Cc closes the common-mode loop
 * into a light load. The next stage amplifies meanwhile, so its open sampling
 * switches are placed on the outputs by the bench.
-.subckt sampling outp_a outn_a outp outn vcm vcmi vbp vbpc vbnc vbn vbcm vdd vss mult=1 cwire=10f
+.subckt sampling outp_a outn_a outp outn vcm vcmi vdd vss mult=1 cwire=10f
+ibias ibias 0 10u
+xbias ibias vbp vbpc vbnc vbn vbcm vdd vss bias
 xota inp inn outp_a outn_a cmctl vbp vbpc vbnc vbn vdd vss ota m={mult}
 xcmfb outp outn cmctl vcm vbcm vdd vss vss vdd vdd vss cmfb m={mult}
 xcap c1p c2p c1n c2n inn inp caparray m={mult}
@@ -82,17 +86,17 @@ xs2n inn vcm g2n vss vdd vdd vss bootstrap m={scale}
 * Amplify phase: stage 1 drives stage 2 (0.4 pF), stages 2 and 3 drive a
 * shared stage (0.2 pF), stage 9 drives the final comparator and its dummy
 * load (0.2 pF); each adds 25 fF of comparator and 10 fF of wire.
-xs1 dp1 dn1 lp1 ln1 vcm vcmi vbp vbpc vbnc vbn vbcm pha phab phs phsb vdd vss loop mult=4 cload=435f
-xs2 dp2 dn2 lp2 ln2 vcm vcmi vbp vbpc vbnc vbn vbcm pha phab phs phsb vdd vss loop mult=2 cload=235f
-xs3 dp3 dn3 lp3 ln3 vcm vcmi vbp vbpc vbnc vbn vbcm pha phab phs phsb vdd vss loop mult=1 cload=235f
-xs9 dp9 dn9 lp9 ln9 vcm vcmi vbp vbpc vbnc vbn vbcm pha phab phs phsb vdd vss loop mult=1 cload=235f
+xs1 dp1 dn1 lp1 ln1 vcm vcmi pha phab phs phsb vdd vss loop mult=4 cload=435f
+xs2 dp2 dn2 lp2 ln2 vcm vcmi pha phab phs phsb vdd vss loop mult=2 cload=235f
+xs3 dp3 dn3 lp3 ln3 vcm vcmi pha phab phs phsb vdd vss loop mult=1 cload=235f
+xs9 dp9 dn9 lp9 ln9 vcm vcmi pha phab phs phsb vdd vss loop mult=1 cload=235f
 
 * Sampling phase: stages 1 to 3 see the open switches of the next stage,
 * stage 9 its dummy load, which stays connected in both phases.
-xt1 sdp1 sdn1 slp1 sln1 vcm vcmi vbp vbpc vbnc vbn vbcm vdd vss sampling mult=4 cwire=30f
-xt2 sdp2 sdn2 slp2 sln2 vcm vcmi vbp vbpc vbnc vbn vbcm vdd vss sampling mult=2 cwire=20f
-xt3 sdp3 sdn3 slp3 sln3 vcm vcmi vbp vbpc vbnc vbn vbcm vdd vss sampling mult=1 cwire=10f
-xt9 sdp9 sdn9 slp9 sln9 vcm vcmi vbp vbpc vbnc vbn vbcm vdd vss sampling mult=1 cwire=10f
+xt1 sdp1 sdn1 slp1 sln1 vcm vcmi vdd vss sampling mult=4 cwire=30f
+xt2 sdp2 sdn2 slp2 sln2 vcm vcmi vdd vss sampling mult=2 cwire=20f
+xt3 sdp3 sdn3 slp3 sln3 vcm vcmi vdd vss sampling mult=1 cwire=10f
+xt9 sdp9 sdn9 slp9 sln9 vcm vcmi vdd vss sampling mult=1 cwire=10f
 xn1 slp1 sln1 vcm vdd vss nextstage scale=2
 xn2 slp2 sln2 vcm vdd vss nextstage scale=1
 xn3 slp3 sln3 vcm vdd vss nextstage scale=1
