@@ -102,12 +102,12 @@ C {lab_pin.sym} 1120 200 0 0 {name=l44 lab=vdd}
 T {matches M11} 1140 210 0 0 0.2 0.2 {}
 
 T {boost amplifier, outp side} 800 340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=Map l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=Map l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 820 430 0 0 {name=l45 lab=tap}
 C {lab_pin.sym} 780 400 0 0 {name=l46 lab=vbp}
 C {lab_pin.sym} 820 370 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 820 400 0 0 {name=l48 lab=vdd}
-T {about 5 uA: half the vbp diode density} 840 410 0 0 0.2 0.2 {}
+T {about 2.5 uA, so the boost loop crosses below the OTA's second pole (ota-boost-margin)} 840 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 540 0 0 {name=Mbp1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 820 570 0 0 {name=l49 lab=dap}
 C {lab_pin.sym} 780 540 0 0 {name=l50 lab=vbnc}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 1120 700 0 0 {name=l64 lab=vss}
 T {matches Mbp3} 1140 710 0 0 0.2 0.2 {}
 
 T {boost amplifier, outn side} 1600 340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=Man l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=Man l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1620 430 0 0 {name=l65 lab=tan}
 C {lab_pin.sym} 1580 400 0 0 {name=l66 lab=vbp}
 C {lab_pin.sym} 1620 370 0 0 {name=l67 lab=vdd}

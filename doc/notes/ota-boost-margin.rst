@@ -30,6 +30,8 @@ instead of 2 um) lowers its crossing to 32 to 62 MHz. In a scratch copy of
 the OTA the worst margin then became 52.7 degrees at tt, 51.6 at slow_cold,
 55.0 at slow_hot and 53.8 at fast_hot (55.4 to 56.2 at tt with the gate
 cut), while the differential margin fell by 2 degrees at most and the boost
-loop gain at DC by 1.5 dB. The slower boost loop now crosses close to the
-main loop, so the settle row must be rerun with the change before the OTA
-takes it. The OTA itself is unchanged.
+loop gain at DC by 1.5 dB. The OTA took the change. With it the stability
+bench reads 52.7 degrees for the boost loops at tt, with 79.4 degrees
+differential and 79.7 degrees common mode (``signoff sim signoff/adc.toml
+stability --corner tt``, schematic). The slower boost loop crosses close to
+the main loop, so the settle and gain rows at every corner carry the check.
