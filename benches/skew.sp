@@ -1,6 +1,7 @@
 * skew: comparator against MDAC sampling at stage 1, fast ramps against a slow staircase
 .include benches/frontend.inc
 .param period=50n
+vclk clkin 0 PULSE({vdd} 0 2n 200p 200p {period/2 - 200p} {period})
 
 * Stage 1 samples near tsample + n periods. After four cycles of warm-up come
 * three searches of twelve cycles each. The first moves a held input in steps
