@@ -79,7 +79,9 @@ xrnn c1n vrefn gnn gnn vdd vss switch_n m=4
 cc1p c1p vcm 350f
 cc1n c1n vcm 350f
 
-.option method=gear reltol=1e-4
+* The level-shift plates float at the operating point, so every node gets
+* 1 TOhm to ground, far above any junction leakage.
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save v(vdd) v(trim) v(q) v(qb) v(gpp) v(gpn) v(gnp) v(gnn) v(strobe)
@@ -99,9 +101,10 @@ let overlapn = vecmax(pairn)
 echo opposite drive overlap $&overlapp V (p side), $&overlapn V (n side), limit $&half V
 
 meas tran tstrobe when v(strobe)=half rise=1 td=50n
-meas tran tdecide when v(gnn)=half rise=1 td=50n
+let spread = abs(v(gnn) - v(gnp))
+meas tran tdecide when spread=half rise=1 td=50n
 let decision_ps = (tdecide - tstrobe)*1e12
-echo decision of +2 mV $&decision_ps ps after the strobe
+echo decision of +2 mV $&decision_ps ps after the strobe rises
 
 meas tran trip find v(trim) at=745n
 meas tran before find v(trim) at=695n

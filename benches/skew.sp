@@ -10,7 +10,7 @@ vclk clkin 0 PULSE({vdd} 0 2n 200p 200p {period/2 - 200p} {period})
 * 25.1 mV/ns in steps that shrink from 0.6 ns, each until the comparator
 * flips at its own threshold. Held input and crossing change between 10 and
 * 20 ns after the sampling edge, in the amplify phase of stage 1.
-.param tsample=27.6n first=4 count=12 slope=25.1e6
+.param tsample=2.9n first=4 count=12 slope=25.1e6
 .param level0=16m shift0=0.6 ratio=0.55
 .func cycle(t) {floor((t - tsample + 12.5n)/period)}
 .func section(t) {floor((cycle(t) - first)/count)}

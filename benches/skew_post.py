@@ -18,6 +18,10 @@ time = data["time"]
 half = data["v(vdd)"][0] / 2
 samples = falling_edges(time, data["v(ph1e)"], half)
 handoffs = falling_edges(time, data["v(ph2e)"], half)
+
+# the early phase can fall once at start-up, just before its first real edge
+period = np.median(np.diff(samples))
+samples = samples[np.append(np.diff(samples) > period / 2, True)]
 if len(samples) < FIRST + 3 * COUNT:
     sys.exit(f"skew: only {len(samples)} samples in the record")
 samples = samples[FIRST:FIRST + 3 * COUNT]

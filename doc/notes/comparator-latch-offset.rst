@@ -1,48 +1,100 @@
-Latch pairs dominated the comparator offset
-===========================================
+Comparator offset
+=================
 
-The first comparator, with a 3 um2 preamp pair behind 80 fF level-shift
-capacitors and a strobed latch of minimum-size devices, drew samples of -5.6,
--0.7, -2.1, -7.0, 4.3 and -4.4 mV from the offset bench at tt, a sigma near
-4.1 mV against the 4 mV limit.
+The first cut (64 transistors, a tracking preamp) gave an offset sigma of
+4.76 mV at tt and 6.17 mV at fast_hot in CI. This note covers the comparator
+of 29 transistors described in the comparator design note, which still
+misses the 4 mV limit.
 
-Cause
------
+Where the offset comes from
+---------------------------
 
-A 5 mV shift on the gate of one device at a time (offset bench at tt with
-nominal models) gives each device's weight in the input-referred offset.
-Scaled by the threshold sigma of each device and by the square root of two
-for a pair, the first cut had these terms:
+A 5 mV step in the gate of one device at a time (local run of the offset
+deck at tt, nominal models) gives its weight in the input-referred offset.
+The weights below were taken with the final sizes except for the loads
+(0.45u/2u then) and the latch PMOS pair (4u/0.13u then).
 
-====================================  ===========  ==========
-Pair                                  Size         Sigma (mV)
-====================================  ===========  ==========
-preamp input                          6u/0.5u      2.5
-latch cross-coupled PMOS              1u/0.13u     2.8
-latch cross-coupled NMOS              1u/0.13u     2.2
-latch input                           2u/0.5u      1.7
-preamp loads                          0.5u/3u      0.5
-====================================  ===========  ==========
+==================================  ===========  ======  ==================
+Device                              Size         Weight  Sigma, pair (mV)
+==================================  ===========  ======  ==================
+preamp input pair (M7, M8)          24u/0.3u     1.57    1.8
+latch input pair (M14, M15)         4u/0.3u      0.32    0.9
+latch NMOS pair (M18, M19)          2u/0.4u      0.10    0.6
+latch PMOS pair (M16, M17)          4u/0.25u     0.06    0.2
+preamp loads (M9, M10)              1u/4.4u      0.13    0.4
+preamp-side switches (M1, M2)       4.5u/0.13u   0.005   0.05
+==================================  ===========  ======  ==================
 
-The preamp gain near 4 does little against minimum-size latch devices. The
-NMOS pair is the worst of them, because the outputs of this PMOS-input latch
-rise together until they pass the NMOS threshold, and the NMOS pair then
-decides on what imbalance is left.
+The weight of the preamp pair is above one because only 76% of the input
+reaches its gates (C1 against the gate and junction capacitance), and
+because the pair's own offset is present through the whole sampling phase
+while the signal arrives with the short, 1 ns before the strobe, when the
+preamp output has settled to about 90%. The threshold terms add up to about
+2.2 mV.
 
-Fix
----
+Mismatch runs show more than that, because the kit draws an absolute
+2 nm of length and 4 nm of width mismatch on every device, which is large
+against the short latch devices and the narrow loads. One sample of 8.4 mV
+(local run, seed 8) was rebuilt device by device with the drawn values of
+threshold, mobility, width and length, and split into 2.3 mV from the latch
+input pair (6.5 nm apart in length), 2.0 mV from the latch PMOS pair, 2.2 mV
+from the loads and 1.0 mV from the preamp pair. The latch and load terms
+reach the input divided by the preamp gain and the 76% of the level shift,
+about 3.4 in all.
 
-The latch input pair went to 4u/0.5u, the PMOS pair to 3u/0.2u and the tail
-to 4u. That first step moved weight onto the NMOS pair (2u/0.2u gave 2.6 mV)
-and a partial run of 14 samples still showed 4.7 mV. The NMOS pair is now
-4u/0.4u, where it weighs 1.6 mV, and the sum of the threshold terms is
-3.4 mV. The larger latch is slower: at slow_hot a 5 mV input decides about
-1.8 ns after the strobe.
+Attempts
+--------
 
-This is not yet enough. The offset bench over 30 samples at tt gives a sigma
-of 4.76 mV, so the row is still missed. The threshold terms above leave about
-3.4 mV unexplained in quadrature, which points at the width, length and
-mobility mismatch of the short latch devices and at the common-mode kick of
-about 170 mV that the latch tail puts on the preamp outputs when the strobe
-falls. The next step is a latch that does not rely on its NMOS pair to decide
-(a double-tail latch, or more preamp gain ahead of this one).
+Local runs use the offset deck with the kit's mismatch libraries and seeds
+1 to N, two at a time. The last row is the sign-off command.
+
+=====================================================  ========  ============
+Design                                                 Samples   Sigma (mV)
+=====================================================  ========  ============
+60 fF level shift, 8u/0.5u pair, small latch           10        7.3
+300 fF level shift, 24u/0.3u pair, loads 0.45u/2u      14        3.56
+loads 1u/4.4u                                          20        3.57
+latch inputs 6u/0.4u, PMOS pair 4u/0.3u                20        3.50
+latch inputs 4u/0.8u, PMOS pair 3u/0.6u, loads         16        5.38
+1.5u/6.6u (slower latch, more kick on the preamp)
+loads 2u/8.8u, latch inputs 4u/0.5u, PMOS pair         16        7.42
+6u/0.4u (slower preamp)
+loads 0.5u/2.2u, latch inputs 2u/0.3u                  16        3.64
+final sizes, strobe 1 ns later than the clock          16        3.34 (3.81
+generator's                                                      on time)
+final sizes, ``signoff sim signoff/adc.toml offset``   30        4.36
+``--corner tt``
+=====================================================  ========  ============
+
+With the final sizes the sign-off command gives, over 30 samples a corner
+(schematic):
+
+==========  ==========  ==========================
+Corner      Sigma (mV)  CPU a sample (s), largest
+==========  ==========  ==========================
+tt          4.36        15.0
+slow_cold   SC_SIGMA    SC_CPU
+slow_hot    3.25        17.0
+fast_hot    5.45        17.7
+==========  ==========  ==========================
+
+Local runs at fast_hot gave 5.36 mV for these loads and 4.80 and 4.88 mV
+with loads of 1u/5.5u and 1u/7u (16 samples). Both longer loads leave the
+latch too little gate drive at slow_hot, where a +2 mV decision took 2.8 ns
+with 1u/5.5u and never came with 1u/7u.
+
+Longer latch devices did not help. They load the preamp outputs, and the
+kick of the latch tail on those outputs (about 0.2 V common mode at the
+strobe) grows with their gate area, so the preamp settles less before the
+decision.
+
+What is left
+------------
+
+The preamp gain is the lever, since it divides the latch and load terms,
+and it is held near 4.5 by the triode loads. Their resistance doubles from
+tt to slow_hot, so a higher output level at tt would leave the latch input
+pair without gate drive at slow_hot (see the note on the preamp load). Kit
+resistors (``rhigh``) as loads would spread far less and match better, but
+they need the ``r3_cmc`` OSDI model in the sign-off configuration. A later
+strobe would also help, by 12% for 1 ns in the local runs.

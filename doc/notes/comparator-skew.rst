@@ -1,19 +1,48 @@
 Comparator skew against the MDAC
 ================================
 
-The skew bench (``benches/skew.sp``, stage 1 in place) measured 4.18 mV at
-tt, against the specification's 3 mV, in the first run of the whole front end.
-The comparator's decision threshold, expressed on the MDAC's sampled input,
-moves by that much between a slow input and a full-scale 10 MHz ramp
-(25.1 mV/ns), so the two effective sampling instants differ by about 170 ps.
+The first cut strobed its latch on a preamp that still tracked the input,
+so its decision instant sat 249 to 437 ps ahead of the early edge and the
+skew bench read 0.64 to 8.34 mV against 3 mV in CI. The comparator now holds
+its input on the level-shift capacitors at the MDAC's own edge (see the
+comparator design note), so only the two time constants can differ.
 
-The strobe reaches the comparator's latch tail directly from ph1e, while the
-MDAC samples when its top-plate switch, also on ph1e, opens and after its own
-input RC of 50 ohm plus the bootstrap against 0.8 pF. The preamp behind the
-level shift adds a few hundred picoseconds that are not matched anywhere.
-The fix is to match the two paths: delay the strobe by the preamp's delay
-less the MDAC's input RC, or speed the preamp up. The CI run of the whole
-sign-off then gave 0.64 mV at slow_cold, 4.83 mV at slow_hot and 8.34 mV at
-fast_hot, so the mismatch grows as the devices get faster, which points at a
-fixed delay in the strobe or top-plate path rather than at the preamp alone.
-The rising and falling ramps are not yet told apart in the figure.
+Time constants
+--------------
+
+When a top-plate switch opens, the charge it leaves on the plate is that of
+an input delayed by
+
+    T = Rb * C + Rt * (C + Cp)
+
+where Rb is the input-side switch, C the sampling capacitor, Rt the
+plate switch and Cp the capacitance from the plate to ground. The source's
+50 ohm is common to both paths and drops out. For stage 1 the MDAC has C =
+0.8 pF a side and Cp is mostly the OTA input pair. The comparator has C1 of
+about 300 fF and a Cp of about 95 fF from the preamp gates. Its switches
+were sized at 5 um (input side, on the sampling bootstrap's gate) and 4.5 um
+(preamp side, on the early phase) for an estimated T near 120 ps, before
+the new stage was available to measure the MDAC's. Both switch pairs
+have the same kind, level and gate drive as the MDAC's, so the two T track
+over the corners.
+
+The bench
+---------
+
+The skew deck runs stage 1 in place with its real load and the transistor
+clock generator. After four cycles it runs three successive-approximation
+searches of twelve cycles each, one decision a cycle:
+
+- a held input, moved between decisions in steps that shrink from 16 mV
+  by 0.55 a cycle, which gives the comparator's threshold against a known
+  input and, from the residues, the MDAC's gain and branch offsets
+- a rising ramp of 25.1 mV/ns whose crossing is moved in steps that shrink
+  from 0.6 ns, until the comparator flips
+- the same with a falling ramp
+
+The residues of a ramp tell which input the MDAC took, and on that scale the
+comparator's threshold has moved by the slope times the difference of the
+two sampling instants. ``measure/skew.py`` takes the threshold midway
+between the closest inputs decided low and high, and the figure
+``skew.error_mv`` is the larger shift of the two ramps. The last steps are
+23 uV on the held input and 0.8 ps (0.02 mV) on the ramps.
