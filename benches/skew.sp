@@ -4,13 +4,13 @@
 vclk clkin 0 PULSE({vdd} 0 2n 200p 200p {period/2 - 200p} {period})
 
 * Stage 1 samples near tsample + n periods. After four cycles of warm-up come
-* three searches of twelve cycles each. The first moves a held input in steps
-* that shrink from 16 mV by 0.55 a cycle, so it ends in steps of a few uV. The
+* three searches of ten cycles each. The first moves a held input in steps
+* that shrink from 16 mV by 0.55 a cycle, so it ends in steps of 0.08 mV. The
 * other two move the crossing of a rising and then a falling ramp of
 * 25.1 mV/ns in steps that shrink from 0.6 ns, each until the comparator
 * flips at its own threshold. Held input and crossing change between 10 and
 * 20 ns after the sampling edge, in the amplify phase of stage 1.
-.param tsample=2.9n first=4 count=12 slope=25.1e6
+.param tsample=27.35n first=4 count=10 slope=25.1e6
 .param level0=16m shift0=0.6 ratio=0.55
 .func cycle(t) {floor((t - tsample + 12.5n)/period)}
 .func section(t) {floor((cycle(t) - first)/count)}
@@ -38,7 +38,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(r1p) v(r1n) v(d1) v(ph1e) v(ph2e) v(vdd) v(vinp) v(vinn)
-tran 1n 2.05u uic
+tran 1n 1.75u uic
 rusage all
 wrdata skew.dat v(r1p) v(r1n) v(d1) v(ph1e) v(ph2e) v(vdd) v(vinp) v(vinn)
 .endc

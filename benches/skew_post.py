@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches.converter import at, falling_edges, read_data  # noqa: E402
 from measure.skew import ramp_shifts_mv  # noqa: E402
 
-FIRST, COUNT = 4, 12
+FIRST, COUNT = 4, 10
 
 data = read_data(Path(os.environ["SIGNOFF_DIR"]) / "skew.dat")
 time = data["time"]

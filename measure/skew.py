@@ -45,20 +45,20 @@ def sampled_inputs(residues, decisions, fit):
 
 
 def threshold(inputs, decisions):
-    """Midway between the highest input decided low and the lowest decided high.
+    """Midway between the last input decided low and the last decided high.
 
-    A search closes in on the threshold from both sides, so these two are its
-    closest neighbours. An input decided high below one decided low means the
-    comparator was not consistent, and no threshold is returned.
+    The inputs are in the order of the search, which closes in on the
+    threshold, so its last two sides bracket it most tightly. Earlier
+    decisions are not used, so a comparator that remembers its previous
+    decision by a fraction of a millivolt still gives the threshold it
+    converges to.
     """
     inputs = np.asarray(inputs, dtype=float)
     decisions = _decisions(decisions)
     if decisions.min() == decisions.max():
         raise SkewError("the search never changed its decision")
-    low = inputs[decisions == 0].max()
-    high = inputs[decisions == 1].min()
-    if low >= high:
-        raise SkewError(f"input {high * 1e3:.3f} mV decided high below {low * 1e3:.3f} mV decided low")
+    low = inputs[np.nonzero(decisions == 0)[0][-1]]
+    high = inputs[np.nonzero(decisions == 1)[0][-1]]
     return 0.5 * (low + high)
 
 

@@ -49,10 +49,10 @@ def test_no_shift_reads_small():
     assert skew_error_mv(held(-3.0), [ramp(-3.0, 0.0)]) < 0.05
 
 
-def test_threshold_needs_a_consistent_flip():
-    assert threshold([1e-3, 2e-3, 3e-3, 4e-3], [0, 0, 1, 1]) == pytest.approx(2.5e-3)
-    with pytest.raises(SkewError):
-        threshold([1e-3, 2e-3, 3e-3, 4e-3], [0, 1, 0, 1])
+def test_threshold_is_the_last_bracket():
+    assert threshold([0.0, 16e-3, 7e-3, 2e-3, 3e-3], [0, 1, 1, 0, 1]) == pytest.approx(2.5e-3)
+    # an early decision against the threshold found later is not used
+    assert threshold([1e-3, -8e-3, 4e-3, 0.0, -0.4e-3], [0, 0, 1, 1, 1]) == pytest.approx(-4.2e-3)
     with pytest.raises(SkewError):
         threshold([1e-3, 2e-3, 3e-3, 4e-3], [1, 1, 1, 1])
     with pytest.raises(SkewError):

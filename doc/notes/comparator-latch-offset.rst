@@ -73,7 +73,7 @@ With the final sizes the sign-off command gives, over 30 samples a corner
 Corner      Sigma (mV)  CPU a sample (s), largest
 ==========  ==========  ==========================
 tt          4.36        15.0
-slow_cold   SC_SIGMA    SC_CPU
+slow_cold   3.32        16.1
 slow_hot    3.25        17.0
 fast_hot    5.45        17.7
 ==========  ==========  ==========================

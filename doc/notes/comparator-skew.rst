@@ -19,19 +19,23 @@ where Rb is the input-side switch, C the sampling capacitor, Rt the
 plate switch and Cp the capacitance from the plate to ground. The source's
 50 ohm is common to both paths and drops out. For stage 1 the MDAC has C =
 0.8 pF a side and Cp is mostly the OTA input pair. The comparator has C1 of
-about 300 fF and a Cp of about 95 fF from the preamp gates. Its switches
-were sized at 5 um (input side, on the sampling bootstrap's gate) and 4.5 um
-(preamp side, on the early phase) for an estimated T near 120 ps, before
-the new stage was available to measure the MDAC's. Both switch pairs
-have the same kind, level and gate drive as the MDAC's, so the two T track
-over the corners.
+about 300 fF and a Cp of about 95 fF from the preamp gates. Both switch
+pairs have the same kind, level and gate drive as the MDAC's, so the two T
+track over the corners.
+
+The first sizes, 5 um on the input side and 4.5 um on the preamp side, were
+an estimate made before the new stage existed. The skew deck at tt then read
+the threshold 2.36 mV high on the rising ramp and 2.38 mV low on the falling
+one. The comparator's instant therefore sat 94 ps ahead of the MDAC's, and
+its T was the longer of the two. The switches went to 8 um and 9 um, which
+shortens the comparator's T by roughly 45%.
 
 The bench
 ---------
 
 The skew deck runs stage 1 in place with its real load and the transistor
 clock generator. After four cycles it runs three successive-approximation
-searches of twelve cycles each, one decision a cycle:
+searches of ten cycles each, one decision a cycle:
 
 - a held input, moved between decisions in steps that shrink from 16 mV
   by 0.55 a cycle, which gives the comparator's threshold against a known
@@ -45,4 +49,4 @@ comparator's threshold has moved by the slope times the difference of the
 two sampling instants. ``measure/skew.py`` takes the threshold midway
 between the closest inputs decided low and high, and the figure
 ``skew.error_mv`` is the larger shift of the two ramps. The last steps are
-23 uV on the held input and 0.8 ps (0.02 mV) on the ramps.
+0.07 mV on the held input and 2.8 ps (0.07 mV) on the ramps.
