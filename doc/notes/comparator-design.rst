@@ -42,11 +42,13 @@ For vinp > vinn at the sampling instant, gnn and q rise and gpp falls, so
 C1 of the p side goes to vrefp and C1 of the n side to vrefn.
 
 With 2 mV at the input the latch outputs are half a supply apart a median
-of 0.98 ns after the strobe at slow_cold, 1.26 ns at slow_hot (1.79 ns in
-the slowest of 21 samples) and 0.60 ns at fast_hot (offset deck, 30
-mismatch samples a corner, schematic, samples whose offset exceeded 2 mV
-left out). The budget's 1 ns at slow_hot is therefore missed, which costs
-the MDAC about 0.8 ns of its settling window.
+of 0.83 ns after the strobe at tt (1.08 ns in the slowest of 30 samples) and
+1.23 ns at slow_cold (2.33 ns). At slow_hot and fast_hot the deck then timed
+gnn alone, which gave medians of 1.26 ns (1.79 ns) and 0.60 ns (0.83 ns) over
+the samples whose offset was below 2 mV. These come from the offset deck
+with 30 mismatch samples a corner (schematic), whose strobe follows the
+amplify phase by 1.2 ns at every corner. The budget's 1 ns at slow_hot is
+therefore missed, which costs the MDAC up to 0.8 ns of its settling window.
 
 Opposite drives stayed well apart in every offset run. The deck takes a
 drive's activity as its distance from its inactive rail, and the overlap of

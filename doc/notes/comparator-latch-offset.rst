@@ -12,7 +12,8 @@ Where the offset comes from
 A 5 mV step in the gate of one device at a time (local run of the offset
 deck at tt, nominal models) gives its weight in the input-referred offset.
 The weights below were taken with the final sizes except for the loads
-(0.45u/2u then) and the latch PMOS pair (4u/0.13u then).
+(0.45u/2u then), the latch PMOS pair (4u/0.13u then) and the level-shift
+switches (4.5u and 5u then).
 
 ==================================  ===========  ======  ==================
 Device                              Size         Weight  Sigma, pair (mV)
@@ -62,21 +63,26 @@ loads 2u/8.8u, latch inputs 4u/0.5u, PMOS pair         16        7.42
 loads 0.5u/2.2u, latch inputs 2u/0.3u                  16        3.64
 final sizes, strobe 1 ns later than the clock          16        3.34 (3.81
 generator's                                                      on time)
-final sizes, ``signoff sim signoff/adc.toml offset``   30        4.36
-``--corner tt``
+final sizes with 4.5u and 5u level-shift switches,    30        4.36
+``signoff sim signoff/adc.toml offset --corner tt``
+final sizes (9u and 8u level-shift switches), same     30        4.44
+command
 =====================================================  ========  ============
 
-With the final sizes the sign-off command gives, over 30 samples a corner
-(schematic):
+The sign-off command gives, over 30 samples a corner (schematic):
 
-==========  ==========  ==========================
-Corner      Sigma (mV)  CPU a sample (s), largest
-==========  ==========  ==========================
-tt          4.36        15.0
-slow_cold   3.32        16.1
-slow_hot    3.25        17.0
-fast_hot    5.45        17.7
-==========  ==========  ==========================
+==========  ==========  ==========================  =====================
+Corner      Sigma (mV)  CPU a sample (s), largest   Level-shift switches
+==========  ==========  ==========================  =====================
+tt          4.44        13.1                        final
+slow_cold   3.32        16.1                        4.5u and 5u
+slow_hot    3.25        17.0                        4.5u and 5u
+fast_hot    5.46        17.7                        4.5u and 5u
+==========  ==========  ==========================  =====================
+
+The level-shift switches were widened for the skew after the corner runs.
+Their weight on the offset is a few tens of microvolts (table above), and
+tt moved from 4.36 to 4.44 mV with them.
 
 Local runs at fast_hot gave 5.36 mV for these loads and 4.80 and 4.88 mV
 with loads of 1u/5.5u and 1u/7u (16 samples). Both longer loads leave the

@@ -27,8 +27,36 @@ The first sizes, 5 um on the input side and 4.5 um on the preamp side, were
 an estimate made before the new stage existed. The skew deck at tt then read
 the threshold 2.36 mV high on the rising ramp and 2.38 mV low on the falling
 one. The comparator's instant therefore sat 94 ps ahead of the MDAC's, and
-its T was the longer of the two. The switches went to 8 um and 9 um, which
-shortens the comparator's T by roughly 45%.
+its T was the longer of the two.
+
+Widening the switches to 8 um and 9 um overshot at the slow corners. Half
+the difference of the two ramps is the timing part of a shift, and half
+their sum a part that does not depend on the direction (up to 0.7 mV, not
+yet traced). The timing parts came out at -0.51 mV (tt),
+-3.17 mV (slow_cold), -1.66 mV (slow_hot) and +0.46 mV (fast_hot), so the
+two time constants do not track exactly, and the MDAC's grows more from
+fast_hot to slow_cold. Moving the comparator's timing part up by 1.1 mV
+balances slow_cold against fast_hot near 2.3 mV, which in resistance lies
+39% of the way back to the first sizes, so both switch pairs are now 6.5 um.
+They gave 1.93 mV at worst (fast_hot), better than that estimate at the
+slow corners.
+
+========================  =================  =================  =================  =================
+Switches (input, plate)   tt                 slow_cold          slow_hot           fast_hot
+========================  =================  =================  =================  =================
+5u, 4.5u                  2.38 (+2.36,       not run            not run            not run
+                          -2.38)
+8u, 9u                    1.06 (+0.03,       3.42 (-3.42,       1.74 (-1.59,       1.18 (+1.18,
+                          +1.06)             +2.93)             +1.74)             +0.27)
+6.5u, 6.5u                0.84 (+0.75,       0.68 (-0.62,       0.49 (+0.49,       1.93 (+1.93,
+                          -0.84)             +0.68)             -0.03)             -1.38)
+========================  =================  =================  =================  =================
+
+Each entry is skew.error_mv, with the rising and falling shifts in
+parentheses, from ``signoff sim signoff/adc.toml skew`` (schematic). The
+first row used searches of twelve cycles and took the threshold from all of
+a search's decisions. The later runs took 138 to 193 s of CPU a corner,
+and the final sizes 138 to 155 s.
 
 The bench
 ---------
