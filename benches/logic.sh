@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# Logic bench: estimator cases on the real-number pipe, the reset test and
-# the d_cosim smoke deck. Prints failures and unknown_outputs.
+# Logic bench: estimator cases on the real-number pipe at three gains
+# (Verilator), the reset test (Icarus) and the d_cosim smoke deck.
+# Prints failures and unknown_outputs.
 set -u
 
 repo=$(cd "$(dirname "$0")/.." && pwd)
@@ -9,29 +10,32 @@ mkdir -p "$work"
 cd "$work" || exit 1
 
 rtl=("$repo"/rtl/pipe_align.sv "$repo"/rtl/gap_correct.sv "$repo"/rtl/gap_estimator.sv "$repo"/rtl/pipe_digital.sv)
+gains=(1.775 1.780 1.785)
 
-for tool in iverilog vvp ngspice python3; do
+for tool in verilator iverilog vvp ngspice python3; do
     command -v "$tool" >/dev/null || { echo "logic.sh: $tool not found" >&2; exit 1; }
 done
 
-build() {
+build_icarus() {
     local output=$1
     shift
     iverilog -g2012 -o "$output" "$@" >"$output.log" 2>&1 || { cat "$output.log" >&2; exit 1; }
 }
 
-build logic_tb.vvp -s logic_tb "$repo"/tests/sv/logic_tb.sv "$repo"/model/pipe_model.sv "${rtl[@]}"
-build reset_tb.vvp -s reset_tb "$repo"/tests/sv/reset_tb.sv "${rtl[@]}"
-build pipe_cosim.vvp -s pipe_cosim "${rtl[@]}" "$repo"/rtl/pipe_cosim.sv
+# Icarus would take about ten minutes for the estimator cases, so they run
+# in Verilator; the reset test stays in Icarus, which keeps unknown values
+verilator --binary --timing -O2 -j 1 -Wno-fatal -Wno-lint -Wno-style --top-module logic_tb \
+    -Mdir logic_tb "$repo"/tests/sv/logic_tb.sv "$repo"/model/pipe_model.sv "${rtl[@]}" \
+    >verilator.log 2>&1 || { tail -40 verilator.log >&2; exit 1; }
+build_icarus reset_tb.vvp -s reset_tb "$repo"/tests/sv/reset_tb.sv "${rtl[@]}"
+build_icarus pipe_cosim.vvp -s pipe_cosim "${rtl[@]}" "$repo"/rtl/pipe_cosim.sv
 
-# two halves of the cases side by side, about a minute each
-vvp -n logic_tb.vvp +case=converge_1775,dark,one_sided,patch >cases_a.log 2>&1 &
-first=$!
-vvp -n logic_tb.vvp +case=converge_1785,two_level,reset >cases_b.log 2>&1
-wait "$first"
+for gain in "${gains[@]}"; do
+    (cd "$repo" && "$work"/logic_tb/Vlogic_tb +gain="$gain" +scenes="$repo"/tests/cases) >"cases_$gain.log" 2>&1
+done
 vvp -n reset_tb.vvp >reset.log 2>&1
 
-# d_cosim smoke deck with the design gaps
+# d_cosim smoke deck with the design gaps at G = 1.775
 printf '%s\n' 359.272 169.956 79.525 36.690 16.614 7.332 3.117 1.249 0.450 >gaps.txt
 rm -f codes.txt
 ngspice -b "$repo"/benches/cosim_smoke.sp >smoke.log 2>&1
@@ -51,15 +55,19 @@ print(f"smoke mismatches = {wrong}")
 PY
 
 failures=0
-for log in cases_a.log cases_b.log; do
+for gain in "${gains[@]}"; do
+    log=cases_$gain.log
     count=$(sed -n 's/^failures = \([0-9]*\)$/\1/p' "$log")
-    [ -n "$count" ] || { echo "logic.sh: no result in $work/$log" >&2; exit 1; }
+    [ -n "$count" ] || { echo "logic.sh: no result in $work/$log" >&2; tail -5 "$log" >&2; exit 1; }
     failures=$((failures + count))
+    grep '^result ' "$log"
+    grep '^missed at ' "$log"
 done
 
 samples=$(sed -n 's/^smoke samples = \([0-9]*\)$/\1/p' smoke_check.log)
 mismatches=$(sed -n 's/^smoke mismatches = \([0-9]*\)$/\1/p' smoke_check.log)
 if [ -z "$samples" ] || [ "$samples" -lt 250 ] || [ "$mismatches" != 0 ]; then
+    echo "missed: d_cosim smoke deck (${samples:-no} samples, ${mismatches:-no} comparison)"
     failures=$((failures + 1))
 fi
 

@@ -1,239 +1,429 @@
-// Bin-Reshaping gap estimator for one stage. Over each block it tracks the
-// largest x_k with D_k = 0 and the smallest with D_k = 1, and counts the
-// samples in the edge bin and its outer neighbour on each side, each bin in
-// two halves. At the block end the two edges are interpolated from the count
-// ratios, the block estimate is checked, and an accepted one replaces the
-// oldest of the last K estimates, whose mean is the published gap.
+// Bin-Reshaping gap estimator that serves stages 4, 3, 2 and 1 in turn, one
+// block of samples each. Over a block it follows the largest x_k with D_k = 0
+// and the smallest with D_k = 1, and counts the sub-bin (half a bin) of each
+// extreme and the three sub-bins outward of it, by the decision of the stage
+// ahead. These counts give the Bin-Reshaping edges on two bin grids half a bin
+// apart, whose mean is the block estimate. An accepted estimate is kept for
+// the block's origin in a shift ring with one entry per stage and origin, and
+// the published gap is the mean over the stage's origins that hold one.
 module gap_estimator #(
-    parameter int GAP_W        = 16,
-    parameter int Y_W          = 22,
-    parameter int CNT_W        = 16,
-    parameter int S_LOG2       = 8,
-    parameter int K_LOG2       = 5,
-    parameter int MIN_COUNT    = 4,
-    parameter int WINDOW       = 768,
-    parameter int TRACK_WINDOW = 128,
-    parameter bit HALF_CHECK   = 1'b1,
-    parameter logic [GAP_W-1:0] DESIGN_GAP = '0
+    parameter int GAP_W      = 16,
+    parameter int X_W        = 16,
+    parameter int S_LOG2     = 8,
+    parameter int K_LOG2     = 4,
+    parameter int BLOCK_LOG2 = 12,
+    parameter int COUNT_W    = 8,
+    parameter int MIN_COUNT  = 12,
+    parameter int FLUSH      = 4,
+    parameter logic [4*GAP_W-1:0] DESIGN_GAPS = '0,
+    parameter logic [4*GAP_W-1:0] WINDOWS     = '0
 ) (
     input  logic                  clk,
     input  logic                  rst,
     input  logic                  run,
     input  logic                  sample_valid,
-    input  logic signed [Y_W-1:0] x,
+    input  logic [X_W-1:0]        x,
+    input  logic                  in_range,
     input  logic                  decision,
-    input  logic                  block_end,
-    input  logic [K_LOG2-1:0]     origin_index,
-    input  logic                  restart,
-    input  logic                  later_settled,
+    input  logic                  branch,
     input  logic                  load,
+    input  logic [1:0]            load_index,
     input  logic [GAP_W-1:0]      load_value,
-    output logic [GAP_W-1:0]      gap,
-    output logic                  settled,
-    output logic                  updated,
+    output logic [1:0]            stage_index,
+    output logic [K_LOG2-1:0]     origin,
+    output logic [4:1][GAP_W-1:0] gaps,
+    output logic [4:1]            settled,
+    output logic                  accepted,
     output logic                  held
 );
-    localparam int K      = 1 << K_LOG2;
-    localparam int BIN_W  = Y_W - S_LOG2 + 1;
-    localparam int DIV_W  = CNT_W + S_LOG2;
-    localparam int SUM_W  = GAP_W + K_LOG2;
-    localparam int EST_W  = Y_W + 4;
+    localparam int K          = 1 << K_LOG2;
+    localparam int RING       = 4 * K;
+    localparam int HALF_LOG2  = S_LOG2 - 1;
+    localparam int SUB_W      = X_W + 1 - HALF_LOG2;
+    localparam int TOTAL_W    = COUNT_W + 2;
+    localparam int DIVIDEND_W = TOTAL_W + S_LOG2;
+    localparam int EDGES_W    = S_LOG2 + 5;
+    localparam int EST_W      = SUB_W + S_LOG2 + 2;
+    localparam int STORE_W    = 6;
+    localparam int STORE_SHIFT = 4;
+    localparam int ENTRY_W    = STORE_W + 8;
+    localparam logic [STORE_W-1:0] EMPTY = {1'b1, {(STORE_W-1){1'b0}}};
+    localparam logic [COUNT_W-1:0] FULL = '1;
+
+    // per side: sub-bins 0 (the extreme's) to 3 (outermost), each counted
+    // for both decisions of the stage ahead, indexed {sub-bin, branch}
+    typedef logic [8*COUNT_W-1:0] counts_t;
 
     typedef struct packed {
         logic             seen;
-        logic [BIN_W-1:0] bin;
-        logic [CNT_W-1:0] edge_low;
-        logic [CNT_W-1:0] edge_high;
-        logic [CNT_W-1:0] outer_low;
-        logic [CNT_W-1:0] outer_high;
+        logic [SUB_W-1:0] extreme;
+        counts_t          counts;
     } side_t;
 
-    side_t below, above, below_next, above_next, below_held, above_held;
+    side_t below, above;
 
-    // bin of the sample, one bin up so that it is never negative
-    logic signed [Y_W:0] shifted, origin;
-    logic [BIN_W-1:0]    bin;
-    logic                upper_half;
-    logic                in_range;
+    // sub-bin of the sample; the origin moves by s/(2K) each block of a stage
+    logic [X_W:0]     position;
+    logic [SUB_W-1:0] sample_sub_bin;
 
-    assign origin     = $signed({{(Y_W+1-K_LOG2){1'b0}}, origin_index}) <<< (S_LOG2 - K_LOG2);
-    assign shifted    = $signed({x[Y_W-1], x}) + $signed((Y_W+1)'(1 << S_LOG2)) - origin;
-    assign bin        = BIN_W'(shifted >>> S_LOG2);
-    assign upper_half = shifted[S_LOG2-1];
-    assign in_range   = !shifted[Y_W];
+    assign position       = {1'b0, x} + (X_W+1)'(4 << HALF_LOG2) - ((X_W+1)'(origin) << (HALF_LOG2 - K_LOG2));
+    assign sample_sub_bin = position[X_W:HALF_LOG2];
 
-    function automatic side_t count_sample(side_t side, logic [BIN_W-1:0] sample_bin,
-                                           logic high_half, logic toward_gap_is_up);
+    function automatic logic [COUNT_W-1:0] count_of(counts_t counts, logic [2:0] index);
+        return counts[index * COUNT_W +: COUNT_W];
+    endfunction
+
+    function automatic counts_t single(logic [2:0] index);
+        return counts_t'(1) << (index * COUNT_W);
+    endfunction
+
+    function automatic side_t count_sample(side_t side, logic [SUB_W-1:0] sub_bin, logic branch_bit,
+                                           logic gap_is_up);
         side_t next = side;
-        logic [BIN_W-1:0] inward, outward;
-        inward  = toward_gap_is_up ? side.bin + 1'b1 : side.bin - 1'b1;
-        outward = toward_gap_is_up ? side.bin - 1'b1 : side.bin + 1'b1;
-        if (!side.seen || (toward_gap_is_up ? sample_bin > inward : sample_bin < inward)) begin
-            next            = '0;
-            next.seen       = 1'b1;
-            next.bin        = sample_bin;
-            next.edge_low   = CNT_W'(!high_half);
-            next.edge_high  = CNT_W'(high_half);
-        end else if (sample_bin == inward) begin
-            next.outer_low  = side.edge_low;
-            next.outer_high = side.edge_high;
-            next.bin        = sample_bin;
-            next.edge_low   = CNT_W'(!high_half);
-            next.edge_high  = CNT_W'(high_half);
-        end else if (sample_bin == side.bin) begin
-            if (high_half) next.edge_high = side.edge_high + 1'b1;
-            else           next.edge_low  = side.edge_low + 1'b1;
-        end else if (sample_bin == outward) begin
-            if (high_half) next.outer_high = side.outer_high + 1'b1;
-            else           next.outer_low  = side.outer_low + 1'b1;
+        logic signed [SUB_W:0] inward;
+        inward = gap_is_up ? $signed({1'b0, sub_bin}) - $signed({1'b0, side.extreme})
+                           : $signed({1'b0, side.extreme}) - $signed({1'b0, sub_bin});
+        if (!side.seen || inward > 3) begin
+            next.seen    = 1'b1;
+            next.extreme = sub_bin;
+            next.counts  = single({2'd0, branch_bit});
+        end else if (inward > 0) begin
+            next.extreme = sub_bin;
+            next.counts  = (side.counts << (inward[1:0] * 2 * COUNT_W)) | single({2'd0, branch_bit});
+        end else if (inward >= -3) begin
+            if (count_of(side.counts, {2'(-inward), branch_bit}) != FULL)
+                next.counts = side.counts + single({2'(-inward), branch_bit});
         end
         return next;
     endfunction
 
+    typedef enum logic [2:0] {
+        FLUSHING, COUNTING, CHECKING, DIVIDING, DECIDING, ROTATING, AVERAGING, PUBLISHING
+    } state_t;
+
+    state_t                  state;
+    logic [BLOCK_LOG2-1:0]   block_count;
+    logic [$clog2(RING)-1:0] step;
+
     // sample accumulation
-    always_comb begin
-        below_next = below;
-        above_next = above;
-        if (run && sample_valid && in_range) begin
-            if (decision) above_next = count_sample(above, bin, upper_half, 1'b0);
-            else          below_next = count_sample(below, bin, upper_half, 1'b1);
-        end
-    end
-
-    typedef enum logic [2:0] {IDLE, DIVIDE_BELOW, DIVIDE_ABOVE, DECIDE} state_t;
-    state_t state;
-
     always_ff @(posedge clk) begin
-        if (rst || restart || !run || (block_end && sample_valid)) begin
+        if (rst || state == FLUSHING || (state == COUNTING && !run)) begin
             below <= '0;
             above <= '0;
-        end else begin
-            below <= below_next;
-            above <= above_next;
+        end else if (state == COUNTING && run && sample_valid && in_range) begin
+            if (decision) above <= count_sample(above, sample_sub_bin, branch, 1'b0);
+            else          below <= count_sample(below, sample_sub_bin, branch, 1'b1);
         end
     end
 
-    // block totals and checks
-    logic [CNT_W:0] edge_below, outer_below, edge_above, outer_above;
-    logic           counts_ok, halves_ok, shape_ok;
-
-    function automatic logic halves_match(logic [CNT_W-1:0] low, logic [CNT_W-1:0] high);
-        logic [CNT_W:0] difference;
-        difference = (low > high) ? low - high : high - low;
-        return {difference, 1'b0} <= {1'b0, low} + high + 8;
+    // block totals by sub-bin
+    function automatic logic [TOTAL_W-1:0] total(counts_t counts, int sub_bin);
+        return TOTAL_W'(count_of(counts, 3'(2 * sub_bin))) + count_of(counts, 3'(2 * sub_bin + 1));
     endfunction
 
-    assign edge_below  = below_held.edge_low  + below_held.edge_high;
-    assign outer_below = below_held.outer_low + below_held.outer_high;
-    assign edge_above  = above_held.edge_low  + above_held.edge_high;
-    assign outer_above = above_held.outer_low + above_held.outer_high;
+    function automatic logic saturated(counts_t counts);
+        logic any = 1'b0;
+        for (int index = 0; index < 8; index++) any |= count_of(counts, 3'(index)) == FULL;
+        return any;
+    endfunction
 
-    assign counts_ok = below_held.seen && above_held.seen
-                    && edge_below >= MIN_COUNT && outer_below >= MIN_COUNT
-                    && edge_above >= MIN_COUNT && outer_above >= MIN_COUNT;
-    assign halves_ok = halves_match(below_held.outer_low, below_held.outer_high)
-                    && halves_match(above_held.outer_low, above_held.outer_high);
-    assign shape_ok  = edge_below <= {outer_below, 1'b0} + 4 && edge_above <= {outer_above, 1'b0} + 4;
+    logic [3:0][TOTAL_W-1:0] below_total, above_total;
 
-    // serial divider for edge*s/outer
-    logic [DIV_W-1:0] dividend, quotient;
-    logic [CNT_W:0]   divisor;
-    logic [CNT_W+2:0] remainder, partial;
-    logic             fits;
-    logic [$clog2(DIV_W+1)-1:0] steps;
-    logic [DIV_W-1:0] fraction_below;
+    for (genvar sub_bin = 0; sub_bin < 4; sub_bin++) begin : totals
+        assign below_total[sub_bin] = total(below.counts, sub_bin);
+        assign above_total[sub_bin] = total(above.counts, sub_bin);
+    end
 
-    assign partial = {remainder[CNT_W+1:0], dividend[DIV_W-1]};
-    assign fits    = partial >= {2'b00, divisor};
+    logic counts_ok;
 
-    // averaging over the last K accepted estimates
-    logic [GAP_W-1:0] history [K];
-    logic [K_LOG2-1:0] oldest;
-    logic [SUM_W-1:0] sum;
-    logic [GAP_W-1:0] reference;
-    logic [K_LOG2:0]  accepted;
+    assign counts_ok = below.seen && above.seen
+                    && below_total[1] + below_total[2] >= MIN_COUNT && below_total[2] + below_total[3] >= MIN_COUNT
+                    && above_total[1] + above_total[2] >= MIN_COUNT && above_total[2] + above_total[3] >= MIN_COUNT
+                    && !saturated(below.counts) && !saturated(above.counts);
 
-    logic signed [EST_W-1:0] bin_span, estimate, from_reference, from_gap;
-    logic                    in_window, tracking;
+    // ring of per-origin entries: the estimate in quarter raw units from the
+    // design gap, and four learnt fractions, indexed {side, pair}, of the
+    // inner sub-bin of pairs (1, 2) and (2, 3). Fraction code q stands for
+    // (3 + 2q)/12. The head is the entry of the current stage and origin.
+    logic [ENTRY_W-1:0] ring [RING];
+    logic [ENTRY_W-1:0] head;
+    logic               learnt;
 
-    assign gap = sum[SUM_W-1:K_LOG2];
+    assign head   = ring[0];
+    assign learnt = head[ENTRY_W-1 -: STORE_W] != EMPTY;
 
-    assign bin_span = $signed({{(EST_W-BIN_W){1'b0}}, above_held.bin})
-                    - $signed({{(EST_W-BIN_W){1'b0}}, below_held.bin}) + 1;
-    assign estimate = (bin_span <<< S_LOG2)
-                    - $signed({{(EST_W-DIV_W){1'b0}}, fraction_below})
-                    - $signed({{(EST_W-DIV_W){1'b0}}, quotient});
-    assign from_reference = estimate - $signed({1'b0, reference});
-    assign from_gap       = estimate - $signed({1'b0, gap});
-    assign tracking       = accepted[K_LOG2];
-    assign settled        = tracking;
-    assign in_window = (from_reference <= WINDOW && from_reference >= -WINDOW)
-                    && (!tracking || (from_gap <= TRACK_WINDOW && from_gap >= -TRACK_WINDOW));
+    // shape of one branch on one side: no sub-bin outgrows the one outward
+    // of it, the outermost follows its neighbours loosely, and sub-bins 1
+    // and 2 split as this origin has learnt, within count noise
+    function automatic logic [4:0] root(logic [COUNT_W:0] value);
+        logic [4:0] result = '0;
+        for (int b = 4; b >= 0; b--)
+            if ((10'(result | (5'd1 << b)) * (result | (5'd1 << b))) <= value) result = result | (5'd1 << b);
+        return result;
+    endfunction
 
-    logic [GAP_W-1:0] start_gap;
+    logic [2:0]                check_step;
+    logic                      check_side, check_branch, check_pair;
+    side_t                     checked;
+    logic [3:0][COUNT_W-1:0]   sub_count;
+    logic [COUNT_W-1:0]        inner_count, outer_count;
+    logic [COUNT_W:0]          pair_count;
+    logic [1:0]                fraction;
+    logic signed [COUNT_W+5:0] deviation;
+    logic [COUNT_W+5:0]        deviation_size, allowance;
+    logic [COUNT_W:0]          halves_difference;
+    logic                      branch_ok;
 
-    assign start_gap = rst ? DESIGN_GAP : load_value;
+    assign check_side   = check_step[2];
+    assign check_branch = check_step[1];
+    assign check_pair   = check_step[0];
+    assign checked      = check_side ? above : below;
 
+    for (genvar sub_bin = 0; sub_bin < 4; sub_bin++) begin : checked_counts
+        assign sub_count[sub_bin] = count_of(checked.counts, {2'(sub_bin), check_branch});
+    end
+
+    assign fraction    = head[{check_side, check_pair} * 2 +: 2];
+    assign inner_count = check_pair ? sub_count[2] : sub_count[1];
+    assign outer_count = check_pair ? sub_count[3] : sub_count[2];
+    assign pair_count  = inner_count + outer_count;
+
+    // 12 times the inner count against (3 + 2q) times the pair, within twice
+    // the count noise plus the fraction's rounding
+    assign deviation      = $signed((COUNT_W+6)'(inner_count) * 12) - $signed((COUNT_W+6)'(3 + 2 * fraction) * pair_count);
+    assign deviation_size = deviation < 0 ? -deviation : deviation;
+    assign allowance      = (COUNT_W+6)'(root(pair_count)) * 24 + pair_count + 24;
+    assign halves_difference = inner_count > outer_count ? inner_count - outer_count : outer_count - inner_count;
+
+    assign branch_ok = sub_count[0] <= (COUNT_W+1)'({sub_count[1], 1'b0}) + 4
+                    && sub_count[0] + sub_count[1] <= ((sub_count[2] + sub_count[3]) << 1) + 4
+                    && (learnt ? deviation_size <= allowance
+                               : {halves_difference, 1'b0} <= pair_count + 8);
+
+    // serial divider, one quotient bit a cycle
+    logic [DIVIDEND_W-1:0] dividend, quotient;
+    logic [TOTAL_W-1:0]    divisor;
+    logic [TOTAL_W:0]      remainder, partial;
+    logic [$clog2(DIVIDEND_W+1)-1:0] divide_count;
+    logic [2:0]            operation;
+    logic                  fits;
+
+    assign partial = {remainder[TOTAL_W-1:0], dividend[DIVIDEND_W-1]};
+    assign fits    = partial >= {1'b0, divisor};
+
+    task automatic start_divide(logic [DIVIDEND_W-1:0] top, logic [TOTAL_W-1:0] bottom);
+        dividend     <= top;
+        divisor      <= bottom;
+        remainder    <= '0;
+        quotient     <= '0;
+        divide_count <= '0;
+    endtask
+
+    // Bin-Reshaping edges: grid P has the extreme in the upper half of its
+    // edge bin (edge sub-bins 0 and 1, outer 2 and 3), grid Q in the lower
+    // half (edge sub-bin 0, outer 1 and 2). Each division gives s times a
+    // count ratio; edge_sum adds the four of them.
+    function automatic logic [DIVIDEND_W-1:0] ratio_top(logic [TOTAL_W-1:0] part);
+        return DIVIDEND_W'(part) << S_LOG2;
+    endfunction
+
+    logic [EDGES_W-1:0]      edge_sum;
+    logic [3:0][1:0]         new_fractions;
+    logic                    shape_ok;
+    logic signed [EST_W-1:0] estimate, from_gap, from_design, referral;
+    logic signed [EST_W-1:0] nominal, current;
+    logic signed [EST_W-1:0] stored;
+    logic                    in_window;
+    logic [GAP_W-1:0]        window;
+
+    assign nominal = $signed({{(EST_W-GAP_W){1'b0}}, DESIGN_GAPS[stage_index * GAP_W +: GAP_W]});
+    assign current = $signed({{(EST_W-GAP_W){1'b0}}, gaps[stage_index + 1]});
+    assign window  = WINDOWS[stage_index * GAP_W +: GAP_W];
+
+    assign estimate = (($signed({{(EST_W-SUB_W){1'b0}}, above.extreme})
+                      - $signed({{(EST_W-SUB_W){1'b0}}, below.extreme}) + 2) <<< HALF_LOG2)
+                    - $signed({{(EST_W-EDGES_W){1'b0}}, (edge_sum + 1'b1) >> 1});
+    assign from_gap    = estimate - current;
+    assign from_design = estimate - nominal - referral;
+    assign stored      = (from_design + (1 << (STORE_SHIFT - 1))) >>> STORE_SHIFT;
+    assign in_window   = from_gap <= $signed({1'b0, window}) && from_gap >= -$signed({1'b0, window})
+                      && stored < (1 << (STORE_W - 1)) && stored > -(1 << (STORE_W - 1));
+
+    // A later gap's error moves both edges of this stage's gap: the edge
+    // below the gap is read through D = 1 in stages k+1 to k+3 and the edge
+    // above through D = 0, so every later estimated gap enters with weight 1.
+    // The ring keeps estimates with the later gaps' distance from their design
+    // values taken out, and a published gap takes it back in, so a change of
+    // a later gap moves the earlier ones with it at once.
+    always_comb begin
+        referral = '0;
+        for (int k = 2; k <= 4; k++)
+            if (k > stage_index + 1)
+                referral += $signed({{(EST_W-GAP_W){1'b0}}, gaps[k]})
+                          - $signed({{(EST_W-GAP_W){1'b0}}, DESIGN_GAPS[(k - 1) * GAP_W +: GAP_W]});
+    end
+
+    // q = floor(6 c/n) - 1, limited to 0..3
+    function automatic logic [1:0] fraction_code(logic [DIVIDEND_W-1:0] value);
+        return value == 0 ? 2'd0 : value > 4 ? 2'd3 : 2'(value - 1);
+    endfunction
+
+    function automatic logic [DIVIDEND_W-1:0] sixfold(logic [TOTAL_W-1:0] count);
+        return DIVIDEND_W'(count) * 6;
+    endfunction
+
+    // mean over the origins of the stage that hold an estimate
+    logic signed [STORE_W+K_LOG2:0] sum;
+    logic [K_LOG2:0]                holding;
+    logic signed [STORE_W-1:0]      head_estimate;
+    logic [STORE_W+K_LOG2:0]        sum_size;
+    logic signed [GAP_W:0]    mean_offset;
+    logic signed [EST_W-1:0]  published, change;
+
+    assign head_estimate = $signed(head[ENTRY_W-1 -: STORE_W]);
+    assign sum_size      = sum < 0 ? -sum : sum;
+    assign mean_offset   = sum < 0 ? -$signed({1'b0, quotient[GAP_W-1:0]}) : $signed({1'b0, quotient[GAP_W-1:0]});
+    assign published     = nominal + mean_offset + referral;
+    assign change        = published - current;
+
+    // block sequence
     always_ff @(posedge clk) begin
-        updated <= 1'b0;
-        held    <= 1'b0;
-        if (rst || load) begin
-            state     <= IDLE;
-            for (int entry = 0; entry < K; entry++) history[entry] <= start_gap;
-            sum       <= {start_gap, {K_LOG2{1'b0}}};
-            reference <= start_gap;
-            accepted  <= rst ? '0 : (K_LOG2+1)'(K);
-            oldest    <= '0;
-            below_held <= '0;
-            above_held <= '0;
+        accepted <= 1'b0;
+        held     <= 1'b0;
+        if (rst) begin
+            state       <= FLUSHING;
+            step        <= '0;
+            block_count <= '0;
+            stage_index <= 2'd3;
+            origin      <= '0;
+            check_step  <= '0;
+            shape_ok    <= 1'b0;
+            operation   <= '0;
+            sum         <= '0;
+            holding     <= '0;
+            settled     <= '0;
+            edge_sum    <= '0;
+            new_fractions <= '0;
+            start_divide('0, '0);
+            for (int k = 1; k <= 4; k++) gaps[k] <= DESIGN_GAPS[(k - 1) * GAP_W +: GAP_W];
         end else begin
-            if (!later_settled && !tracking) accepted <= '0;
+            if (load) begin
+                gaps[load_index + 1] <= load_value;
+                settled <= '0;
+            end
+
+            // the quotient bits shift in whatever the state; only DIVIDING reads them
+            if (divide_count != DIVIDEND_W) begin
+                remainder    <= fits ? partial - {1'b0, divisor} : partial;
+                quotient     <= {quotient[DIVIDEND_W-2:0], fits};
+                dividend     <= dividend << 1;
+                divide_count <= divide_count + 1'b1;
+            end
+
             case (state)
-                IDLE: if (run && block_end && sample_valid) begin
-                    below_held <= below_next;
-                    above_held <= above_next;
-                    state      <= DIVIDE_BELOW;
-                    steps      <= '0;
+                FLUSHING: begin
+                    block_count <= block_count + 1'b1;
+                    if (block_count == FLUSH - 1) begin
+                        block_count <= '0;
+                        state       <= COUNTING;
+                    end
                 end
-                DIVIDE_BELOW, DIVIDE_ABOVE: begin
-                    if (steps == 0) begin
-                        if (!counts_ok || (HALF_CHECK && !(halves_ok && shape_ok))) begin
-                            held  <= 1'b1;
-                            state <= IDLE;
-                        end
-                        dividend  <= (state == DIVIDE_BELOW ? edge_below[CNT_W-1:0] : edge_above[CNT_W-1:0]) << S_LOG2;
-                        divisor   <= state == DIVIDE_BELOW ? outer_below : outer_above;
-                        remainder <= '0;
-                        quotient  <= '0;
-                        steps     <= steps + 1'b1;
-                    end else begin
-                        remainder <= fits ? partial - {2'b00, divisor} : partial;
-                        quotient  <= {quotient[DIV_W-2:0], fits};
-                        dividend <= dividend << 1;
-                        if (steps == DIV_W) begin
-                            steps <= '0;
-                            if (state == DIVIDE_BELOW) state <= DIVIDE_ABOVE;
-                            else                       state <= DECIDE;
-                        end else begin
-                            steps <= steps + 1'b1;
+
+                COUNTING: begin
+                    if (!run) begin
+                        block_count <= '0;
+                    end else if (sample_valid) begin
+                        block_count <= block_count + 1'b1;
+                        if (&block_count) begin
+                            check_step <= '0;
+                            shape_ok   <= counts_ok;
+                            state      <= CHECKING;
                         end
                     end
-                    if (state == DIVIDE_ABOVE && steps == 0) fraction_below <= quotient;
                 end
-                DECIDE: begin
-                    if (in_window) begin
-                        history[oldest] <= estimate[GAP_W-1:0];
-                        sum      <= sum - history[oldest] + estimate[GAP_W-1:0];
-                        oldest   <= oldest + 1'b1;
-                        if (!tracking && later_settled) accepted <= accepted + 1'b1;
-                        updated  <= 1'b1;
+
+                CHECKING: begin
+                    shape_ok   <= shape_ok && branch_ok;
+                    check_step <= check_step + 1'b1;
+                    if (&check_step) begin
+                        operation <= '0;
+                        edge_sum  <= '0;
+                        start_divide(ratio_top(below_total[0] + below_total[1]), below_total[2] + below_total[3]);
+                        state <= DIVIDING;
+                    end
+                end
+
+                DIVIDING: if (divide_count == DIVIDEND_W) begin
+                    operation <= operation + 1'b1;
+                    if (operation < 4) edge_sum <= edge_sum + EDGES_W'(quotient);
+                    else               new_fractions[operation - 4] <= fraction_code(quotient);
+                    case (operation)
+                        3'd0: start_divide(ratio_top(below_total[0]), below_total[1] + below_total[2]);
+                        3'd1: start_divide(ratio_top(above_total[0] + above_total[1]), above_total[2] + above_total[3]);
+                        3'd2: start_divide(ratio_top(above_total[0]), above_total[1] + above_total[2]);
+                        3'd3: start_divide(sixfold(below_total[1]), below_total[1] + below_total[2]);
+                        3'd4: start_divide(sixfold(below_total[2]), below_total[2] + below_total[3]);
+                        3'd5: start_divide(sixfold(above_total[1]), above_total[1] + above_total[2]);
+                        3'd6: start_divide(sixfold(above_total[2]), above_total[2] + above_total[3]);
+                        default: state <= DECIDING;
+                    endcase
+                end
+
+                DECIDING: begin
+                    if (run && shape_ok && in_window) begin
+                        accepted <= 1'b1;
                     end else begin
                         held <= 1'b1;
                     end
-                    state <= IDLE;
+                    step    <= '0;
+                    sum     <= '0;
+                    holding <= '0;
+                    state   <= ROTATING;
                 end
-                default: state <= IDLE;
+
+                ROTATING: begin
+                    if (step[1:0] == 0 && learnt) begin
+                        sum     <= sum + head_estimate;
+                        holding <= holding + 1'b1;
+                    end
+                    step <= step + 1'b1;
+                    if (&step) state <= AVERAGING;
+                end
+
+                AVERAGING: begin
+                    start_divide((DIVIDEND_W'(sum_size) << STORE_SHIFT) + (holding >> 1), TOTAL_W'(holding));
+                    state <= PUBLISHING;
+                end
+
+                PUBLISHING: if (divide_count == DIVIDEND_W) begin
+                    if (run && holding != 0) begin
+                        gaps[stage_index + 1] <= GAP_W'(published);
+                        for (int k = 1; k <= 3; k++)
+                            if (k < stage_index + 1) gaps[k] <= GAP_W'($signed({1'b0, gaps[k]}) + change);
+                    end
+                    settled[stage_index + 1] <= holding == K;
+                    if (stage_index == 0) origin <= origin + 1'b1;
+                    stage_index <= stage_index == 0 ? 2'd3 : stage_index - 1'b1;
+                    block_count <= '0;
+                    state       <= FLUSHING;
+                end
+
+                default: state <= FLUSHING;
             endcase
+        end
+    end
+
+    // the ring shifts once a step while rotating and once more to advance
+    // to the next block's entry; a reset or load empties the estimates and
+    // leaves the fractions, which count only beside an estimate
+    always_ff @(posedge clk) begin
+        if (rst || load) begin
+            for (int entry = 0; entry < RING; entry++) ring[entry][ENTRY_W-1 -: STORE_W] <= EMPTY;
+        end else if (state == ROTATING || (state == PUBLISHING && divide_count == DIVIDEND_W)) begin
+            for (int entry = 0; entry < RING - 1; entry++) ring[entry] <= ring[entry + 1];
+            ring[RING - 1] <= ring[0];
+        end else if (state == DECIDING && run && shape_ok && in_window) begin
+            ring[0] <= {stored[STORE_W-1:0], new_fractions};
         end
     end
 endmodule

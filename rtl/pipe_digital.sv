@@ -1,15 +1,14 @@
 // Digital back end of the converter: decision capture and alignment, gap
-// correction to the 8-bit code, and Bin-Reshaping estimators for stages 1 to
-// 4. Stages 5 to 9 use fixed gaps. In run mode the estimators update the gaps
-// at block ends, in freeze mode every gap is held, and in load mode the gap
-// write port sets a gap together with the reference of its estimator.
+// correction to the 8-bit code, and one Bin-Reshaping estimator that serves
+// stages 1 to 4 in turn. Stages 5 to 9 use fixed gaps. Run lets the estimator
+// update the gaps at block ends, freeze holds every gap, and load writes the
+// addressed gap from the write port.
 module pipe_digital #(
     parameter int GAP_W      = 16,
     parameter int FRAC       = 6,
     parameter int BLOCK_LOG2 = 12,
     parameter int S_LOG2     = 8,
-    parameter int K_LOG2     = 5,
-    parameter bit HALF_CHECK = 1'b1
+    parameter int K_LOG2     = 4
 ) (
     input  logic             clk,
     input  logic             rst,
@@ -26,35 +25,27 @@ module pipe_digital #(
     output logic [4:1]       settled
 );
     localparam logic [1:0] RUN = 2'd0, FREEZE = 2'd1, LOAD = 2'd2;
-    localparam int Y_W = 22;
-
-    // design gaps at G = 1.775, raw units times 2^FRAC
+    localparam int Y_W = 18;
+    localparam int X_W = 16;
+    // design gaps in raw units times 2^FRAC: the flip-around stage with
+    // C1:C2 = 11:14 and beta = 0.52 on the budgeted OTA gain (50 dB in stages 1
+    // and 2, 55 dB after), which gives G = 1.775 and 1.780
     function automatic logic [GAP_W-1:0] design_gap(input int k);
         case (k)
-            1:       return 16'd22993;
-            2:       return 16'd10877;
-            3:       return 16'd5090;
-            4:       return 16'd2348;
-            5:       return 16'd1063;
-            6:       return 16'd469;
-            7:       return 16'd199;
-            8:       return 16'd80;
-            default: return 16'd29;
+            1:       return 16'd22737;
+            2:       return 16'd10733;
+            3:       return 16'd5008;
+            4:       return 16'd2307;
+            5:       return 16'd1043;
+            6:       return 16'd459;
+            7:       return 16'd195;
+            8:       return 16'd78;
+            default: return 16'd28;
         endcase
     endfunction
 
-    // acquisition window around the reference gap: the gain spread of 1.775
-    // to 1.785 plus the scatter of single block estimates
-    function automatic int window(input int k);
-        case (k)
-            1:       return 16 * 64;
-            2:       return 8 * 64;
-            default: return 4 * 64;
-        endcase
-    endfunction
-
-    localparam int TRACK_WINDOW = 128;
-    localparam int MIN_COUNT    = 4;
+    // accepted block estimates lie within this window around the published gap
+    localparam logic [4*GAP_W-1:0] WINDOWS = {16'd128, 16'd192, 16'd256, 16'd512};
 
     // capture and align
     logic [9:0] aligned_raw;
@@ -78,20 +69,17 @@ module pipe_digital #(
         .span
     );
 
-    logic signed [4:1][Y_W-1:0] x_held;
-    logic [9:0]                 raw_held;
-    logic signed [Y_W-1:0]      y1_held, span_held;
-    logic                       held_valid;
+    logic [9:0]            raw_held;
+    logic signed [Y_W-1:0] y1_held, span_held;
+    logic                  held_valid;
 
     always_ff @(posedge clk) begin
         if (rst) begin
-            x_held     <= '0;
             raw_held   <= '0;
             y1_held    <= '0;
             span_held  <= '0;
             held_valid <= 1'b0;
         end else begin
-            x_held     <= stage_x;
             raw_held   <= aligned_raw;
             y1_held    <= y1;
             span_held  <= span;
@@ -129,105 +117,80 @@ module pipe_digital #(
         end
     end
 
-    // block timing shared by the estimators
-    logic [BLOCK_LOG2-1:0] block_count;
-    logic [K_LOG2-1:0]     origin_index;
-    logic                  block_end;
-    logic                  running;
+    // fixed gaps of stages 5 to 9, each register twice as wide as its design
+    // gap needs; a larger written value saturates
+    for (genvar k = 5; k <= 9; k++) begin : fixed
+        localparam int WIDTH = 16 - k;
 
-    assign running   = mode == RUN;
-    assign block_end = &block_count;
+        logic [WIDTH-1:0] gap;
 
-    always_ff @(posedge clk) begin
-        if (rst || !running) begin
-            block_count  <= '0;
-            origin_index <= rst ? '0 : origin_index;
-        end else if (held_valid) begin
-            block_count <= block_count + 1'b1;
-            if (block_end) origin_index <= origin_index + 1'b1;
+        always_ff @(posedge clk) begin
+            if (rst)
+                gap <= WIDTH'(design_gap(k));
+            else if (mode == LOAD && gap_write && gap_address == k)
+                gap <= gap_data >> WIDTH != 0 ? '1 : WIDTH'(gap_data);
         end
+
+        assign gaps[k] = GAP_W'(gap);
     end
 
-    // fixed gaps of stages 5 to 9
-    logic [9:5][GAP_W-1:0] fixed_gaps;
+    // input of the stage the estimator serves now
+    logic [1:0]           stage_index;
+    logic signed [Y_W-1:0] x_selected;
+    logic [X_W-1:0]       x_sample;
+    logic                 x_in_range, x_decision, x_branch, x_valid;
+
+    assign x_selected = stage_x[stage_index + 1];
 
     always_ff @(posedge clk) begin
         if (rst) begin
-            for (int k = 5; k <= 9; k++) fixed_gaps[k] <= design_gap(k);
-        end else if (mode == LOAD && gap_write && gap_address >= 5 && gap_address <= 9) begin
-            fixed_gaps[gap_address] <= gap_data;
+            x_sample   <= '0;
+            x_in_range <= 1'b0;
+            x_decision <= 1'b0;
+            x_branch   <= 1'b0;
+            x_valid    <= 1'b0;
+        end else begin
+            x_sample   <= x_selected[X_W-1:0];
+            x_in_range <= x_selected[Y_W-1:X_W] == 0;
+            x_decision <= aligned_raw[9 - stage_index];
+            x_branch   <= stage_index != 0 && aligned_raw[10 - stage_index];
+            x_valid    <= aligned_valid;
         end
     end
 
-    // a stage's block restarts when a later gap moves; the stretch covers the
-    // two cycles of samples already corrected with the old gap
-    logic [9:1][GAP_W-1:0] gaps_before;
-    logic [9:1]            moved;
-    logic [4:1]            later_moved;
-    logic [4:1][2:0]       restart_stretch;
+    logic [4:1][GAP_W-1:0] estimated_gaps;
+    logic [K_LOG2-1:0]     origin;
+    logic                  accepted, held;
 
-    always_ff @(posedge clk) begin
-        if (rst) for (int k = 1; k <= 9; k++) gaps_before[k] <= design_gap(k);
-        else     gaps_before <= gaps;
-    end
+    gap_estimator #(
+        .GAP_W       (GAP_W),
+        .X_W         (X_W),
+        .S_LOG2      (S_LOG2),
+        .K_LOG2      (K_LOG2),
+        .BLOCK_LOG2  (BLOCK_LOG2),
+        .DESIGN_GAPS ({design_gap(4), design_gap(3), design_gap(2), design_gap(1)}),
+        .WINDOWS     (WINDOWS)
+    ) estimator (
+        .clk,
+        .rst,
+        .run          (mode == RUN),
+        .sample_valid (x_valid),
+        .x            (x_sample),
+        .in_range     (x_in_range),
+        .decision     (x_decision),
+        .branch       (x_branch),
+        .load         (mode == LOAD && gap_write && gap_address >= 1 && gap_address <= 4),
+        .load_index   (2'(gap_address - 1)),
+        .load_value   (gap_data),
+        .stage_index,
+        .origin,
+        .gaps         (estimated_gaps),
+        .settled,
+        .accepted,
+        .held
+    );
 
-    always_comb begin
-        for (int k = 1; k <= 9; k++) moved[k] = gaps[k] != gaps_before[k];
-        later_moved[4] = |moved[9:5];
-        for (int k = 3; k >= 1; k--) later_moved[k] = later_moved[k+1] | moved[k+1];
-    end
-
-    always_ff @(posedge clk) begin
-        for (int k = 1; k <= 4; k++) begin
-            if (rst)                restart_stretch[k] <= '0;
-            else if (later_moved[k]) restart_stretch[k] <= 3'b111;
-            else                    restart_stretch[k] <= restart_stretch[k] >> 1;
-        end
-    end
-
-    // estimators of stages 1 to 4
-    genvar k;
-    for (k = 1; k <= 4; k++) begin : estimator
-        logic later_settled;
-        logic updated, held;
-
-        if (k == 4) begin : last
-            assign later_settled = 1'b1;
-        end else begin : chained
-            assign later_settled = &settled[4:k+1];
-        end
-
-        gap_estimator #(
-            .GAP_W        (GAP_W),
-            .Y_W          (Y_W),
-            .S_LOG2       (S_LOG2),
-            .K_LOG2       (K_LOG2),
-            .MIN_COUNT    (MIN_COUNT),
-            .WINDOW       (window(k)),
-            .TRACK_WINDOW (TRACK_WINDOW),
-            .HALF_CHECK   (HALF_CHECK),
-            .DESIGN_GAP   (design_gap(k))
-        ) stage (
-            .clk,
-            .rst,
-            .run           (running),
-            .sample_valid  (held_valid),
-            .x             (x_held[k]),
-            .decision      (raw_held[10-k]),
-            .block_end,
-            .origin_index,
-            .restart       (restart_stretch[k][0] || later_moved[k]),
-            .later_settled,
-            .load          (mode == LOAD && gap_write && gap_address == k),
-            .load_value    (gap_data),
-            .gap           (gaps[k]),
-            .settled       (settled[k]),
-            .updated,
-            .held
-        );
-    end
-
-    assign gaps[9:5] = fixed_gaps;
+    assign gaps[4:1] = estimated_gaps;
 
     always_comb begin
         gap_readback = '0;

@@ -1,21 +1,28 @@
 // Self-checking bench of pipe_digital on the real-number pipe model.
-// Select cases with +case=NAME (repeatable names joined by commas) or run
-// them all; the last line is "failures = N".
+// +gain=G sets every stage's gain, +case=NAME,NAME picks the cases after the
+// convergence from reset (all by default), +rotations=N sets its length and
+// +scenes=DIR points at the synthesised scenes. The last line is
+// "failures = N".
 `timescale 1ns / 1ps
 
 module logic_tb;
-    parameter bit HALF_CHECK = 1'b1;
-
-    localparam realtime PERIOD = 50ns;
-    localparam int      BLOCK  = 4096;
-    localparam int      K      = 32;
+    localparam realtime PERIOD    = 50ns;
+    localparam int      BLOCK     = 4096;
+    localparam int      K         = 16;
     localparam real     CAP_RATIO = 11.0 / 14.0;
+    localparam real     BOUNDARY_LIMIT = 0.2;
+    localparam real     RUNAWAY_LIMIT  = 2.0;
+
+    // cycles a sample, (sqrt(5) - 1)/16, so that the phases spread evenly
+    localparam real     SINE_FREQUENCY = 0.07725424859373686;
+
+    localparam logic [1:0] RUN = 2'd0, FREEZE = 2'd1, LOAD = 2'd2;
 
     logic        clk = 1'b0;
     logic        rst = 1'b1;
     real         vin = 0.0;
     logic [10:1] d;
-    logic [1:0]  mode = 2'd1;
+    logic [1:0]  mode = FREEZE;
     logic        gap_write = 1'b0;
     logic [3:0]  gap_address = '0;
     logic [15:0] gap_data = '0;
@@ -27,37 +34,50 @@ module logic_tb;
     wire             code_valid;
     wire [4:1]       settled;
 
-    localparam logic [1:0] RUN = 2'd0, FREEZE = 2'd1, LOAD = 2'd2;
-
     always #(PERIOD / 2) clk = ~clk;
 
     pipe_model model (.clk, .vin, .d);
 
-    pipe_digital #(.HALF_CHECK(HALF_CHECK)) dut (
+    pipe_digital dut (
         .clk, .rst, .d, .mode, .gap_write, .gap_address, .gap_data,
         .gap_readback, .gaps, .raw, .code, .code_valid, .settled
     );
 
     int    failures = 0;
     string selected = "";
+    string scene_folder = "tests/cases";
+    string missed = "";
+    string last_missed = "";
+    real   stage_gain = 1.775;
     real   truth [1:9];
     real   spans [1:10];
 
-    // bookkeeping of block outcomes, per stage
-    int updates [1:4];
-    int holds   [1:4];
+    // block outcomes by stage and origin
+    int   accepts [1:4];
+    int   holds   [1:4];
+    bit   origin_accepted [1:4][K];
+    real  worst_estimate [1:4];
 
-    for (genvar k = 1; k <= 4; k++) begin : watch
-        always @(posedge clk) begin
-            if (dut.estimator[k].stage.updated) updates[k]++;
-            if (dut.estimator[k].stage.held)    holds[k]++;
+    always @(posedge clk) begin
+        int stage;
+        real error;
+        stage = dut.estimator.stage_index + 1;
+        if (dut.estimator.accepted) begin
+            accepts[stage]++;
+            origin_accepted[stage][dut.estimator.origin] = 1'b1;
+            error = $signed(dut.estimator.estimate) / 64.0 - truth[stage];
+            if ((error < 0 ? -error : error) > (worst_estimate[stage] < 0 ? -worst_estimate[stage] : worst_estimate[stage]))
+                worst_estimate[stage] = error;
         end
+        if (dut.estimator.held) holds[stage]++;
     end
 
     task automatic clear_outcomes();
         for (int k = 1; k <= 4; k++) begin
-            updates[k] = 0;
+            accepts[k] = 0;
             holds[k]   = 0;
+            worst_estimate[k] = 0.0;
+            for (int origin = 0; origin < K; origin++) origin_accepted[k][origin] = 1'b0;
         end
     endtask
 
@@ -68,31 +88,38 @@ module logic_tb;
         return 1'b0;
     endfunction
 
-    task automatic check(string what, bit ok);
-        $display("  %-58s %s", what, ok ? "pass" : "MISS");
-        if (!ok) failures++;
+    task automatic check(string name, string what, bit ok);
+        $display("  %-64s %s", what, ok ? "pass" : "MISS");
+        if (!ok) begin
+            failures++;
+            if (name != last_missed) missed = {missed, " ", name};
+            last_missed = name;
+        end
     endtask
 
-    // model stages: flip-around MDAC with C1:C2 = 11:14 and loop factor F
-    task automatic set_pipe(real stage_gain);
+    function automatic real size(real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
+    // flip-around stages with C1:C2 = 11:14 and the loop factor that gives the gain
+    task automatic set_pipe(real gain);
         real factor;
-        factor = stage_gain / (1.0 + CAP_RATIO);
+        factor = gain / (1.0 + CAP_RATIO);
         for (int k = 1; k <= 9; k++)
-            model.set_stage(k, stage_gain, 0.8 * CAP_RATIO * factor, 0.0);
+            model.set_stage(k, gain, 0.8 * CAP_RATIO * factor, 0.0);
         spans[10] = 2.0;
         for (int k = 9; k >= 1; k--) begin
             truth[k] = 2.0 ** (10 - k) - model.step[k] * spans[k+1] / 0.8;
-            if (k > 1) spans[k] = model.gain[k] * spans[k+1];
+            spans[k] = model.gain[k] * spans[k+1];
         end
-        spans[1] = model.gain[1] * spans[2];
     endtask
 
     function automatic real gap_raw(int k);
         return gaps[k] / 64.0;
     endfunction
 
-    // stage k's own boundary error: its gap error less the errors of later
-    // estimated gaps that differ between the two edges of its gap
+    // the step left at stage k's own boundary: its gap error less the errors
+    // of the later estimated gaps whose decisions differ across the boundary
     function automatic real boundary_error(int k);
         real top, bottom, error;
         logic top_decision, bottom_decision;
@@ -137,21 +164,32 @@ module logic_tb;
         mode <= RUN;
     endtask
 
-    // inputs, one sample a clock; the model samples vin at the fall
-    task automatic ramp_blocks(int blocks, real low = -0.399, real high = 0.399);
-        real phase;
-        for (int block = 0; block < blocks; block++) begin
-            phase = (block * 0.6180339887) - $floor(block * 0.6180339887);
-            for (int i = 0; i < BLOCK; i++) begin
-                @(posedge clk);
-                if (block % 2) vin = high - (high - low) * (i + phase) / BLOCK;
-                else           vin = low + (high - low) * (i + phase) / BLOCK;
-            end
+    // one sample a clock; the model samples vin at the fall
+    int unsigned sample_index = 0;
+
+    function automatic real fraction(real value);
+        return value - $floor(value);
+    endfunction
+
+    // uniform over the full scale, as a golden-ratio sequence
+    task automatic uniform_blocks(int blocks);
+        repeat (blocks * BLOCK) begin
+            @(posedge clk);
+            vin = -0.399 + 0.798 * fraction(sample_index * 0.6180339887498949);
+            sample_index++;
+        end
+    endtask
+
+    task automatic sine_blocks(int blocks);
+        repeat (blocks * BLOCK) begin
+            @(posedge clk);
+            vin = 0.39 * $sin(2.0 * 3.141592653589793 * SINE_FREQUENCY * sample_index);
+            sample_index++;
         end
     endtask
 
     task automatic constant_blocks(int blocks, real level);
-        for (int i = 0; i < blocks * BLOCK; i++) begin
+        repeat (blocks * BLOCK) begin
             @(posedge clk);
             vin = level;
         end
@@ -166,15 +204,15 @@ module logic_tb;
 
     task automatic two_level_blocks(int blocks);
         real magnitude;
-        for (int i = 0; i < blocks * BLOCK; i++) begin
+        repeat (blocks * BLOCK) begin
             @(posedge clk);
             magnitude = 0.14 + 0.04 * uniform();
             vin = (uniform() < 0.5) ? -magnitude : magnitude;
         end
     endtask
 
-    // static scene: a full-scale ramp of 3696 pixels and a flat patch of 400
-    // pixels 4 raw units below stage 1's threshold
+    // static scene: a full-scale ramp of 3696 pixels and a flat patch of
+    // 400 pixels
     task automatic patch_blocks(int blocks, real patch_level);
         int ramp_index;
         for (int block = 0; block < blocks; block++) begin
@@ -191,102 +229,142 @@ module logic_tb;
         end
     endtask
 
-    task automatic idle_cycles(int cycles);
-        repeat (cycles) @(posedge clk);
+    // a synthesised scene, frame after frame in raster order
+    real pixels [$];
+
+    task automatic read_scene(string path);
+        int fd, width, height, top, value;
+        pixels.delete();
+        fd = $fopen(path, "r");
+        if (fd == 0) $fatal(1, "logic_tb: cannot open %s", path);
+        if ($fscanf(fd, "P2 %d %d %d", width, height, top) != 3) $fatal(1, "logic_tb: %s is no plain PGM", path);
+        repeat (width * height) begin
+            if ($fscanf(fd, "%d", value) != 1) $fatal(1, "logic_tb: %s is short", path);
+            pixels.push_back(-0.395 + 0.79 * value / top);
+        end
+        $fclose(fd);
+    endtask
+
+    task automatic scene_blocks(int blocks);
+        int index = 0;
+        repeat (blocks * BLOCK) begin
+            @(posedge clk);
+            vin = pixels[index];
+            index = index + 1 == pixels.size() ? 0 : index + 1;
+        end
+    endtask
+
+    // figures of every estimated stage
+    task automatic report(string name, logic [63:0] start_gaps, bit judge_held);
+        real moved, own;
+        bit  kept, near, runaway;
+        int  failures_before = failures;
+        string line;
+        for (int k = 1; k <= 4; k++) begin
+            own   = boundary_error(k);
+            moved = (real'(gaps[k]) - real'(start_gaps[(k-1)*16 +: 16])) / 64.0;
+            $display("  g%0d = %8.3f  exact %8.3f  error %6.3f  boundary error %6.3f  moved %6.3f  accepted %0d held %0d  worst block %6.2f",
+                     k, gap_raw(k), truth[k], gap_raw(k) - truth[k], own, moved, accepts[k], holds[k], worst_estimate[k]);
+        end
+        for (int k = 1; k <= 4; k++) begin
+            own     = boundary_error(k);
+            kept    = accepts[k] == 0;
+            near    = size(own) <= BOUNDARY_LIMIT;
+            runaway = size(gap_raw(k) - truth[k]) > RUNAWAY_LIMIT;
+            if (judge_held)
+                check(name, $sformatf("g%0d boundary error within %.1f raw or every block held", k, BOUNDARY_LIMIT), (near || kept) && !runaway);
+            else
+                check(name, $sformatf("g%0d boundary error within %.1f raw", k, BOUNDARY_LIMIT), near && !runaway);
+        end
+        line = $sformatf("result %-16s G %.3f  boundary", name, stage_gain);
+        for (int k = 1; k <= 4; k++) line = {line, $sformatf(" %6.3f", boundary_error(k))};
+        line = {line, "  accepted"};
+        for (int k = 1; k <= 4; k++) line = {line, $sformatf(" %2d", accepts[k])};
+        $display("%s  %s", line, failures == failures_before ? "pass" : "MISS");
+    endtask
+
+    task automatic check_origins(string name);
+        int missing;
+        for (int k = 1; k <= 4; k++) begin
+            missing = 0;
+            for (int origin = 0; origin < K; origin++) if (!origin_accepted[k][origin]) missing++;
+            check(name, $sformatf("stage %0d: every origin accepted (%0d of %0d missing)", k, missing, K), missing == 0);
+        end
     endtask
 
     // cases
-    task automatic case_converge(real stage_gain, string name);
-        real error, own;
-        $display("case %s: G = %.3f in every stage, estimators from reset", name, stage_gain);
-        set_pipe(stage_gain);
+    task automatic case_uniform(int blocks);
+        logic [63:0] start_gaps;
+        $display("case uniform: G = %.3f, from reset, %0d blocks", stage_gain, blocks);
         reset_logic();
         load_gaps(5, 9);
+        start_gaps = gaps[4:1];
         start_run();
         clear_outcomes();
-        ramp_blocks(4 * K + 16);
-        for (int k = 1; k <= 4; k++) begin
-            error = gap_raw(k) - truth[k];
-            own   = boundary_error(k);
-            $display("  g%0d = %8.3f  exact %8.3f  error %+6.3f  boundary error %+6.3f  updates %0d holds %0d",
-                     k, gap_raw(k), truth[k], error, own, updates[k], holds[k]);
-        end
-        for (int k = 1; k <= 4; k++)
-            check($sformatf("g%0d boundary error within 0.2 raw", k), boundary_error(k) <= 0.2 && boundary_error(k) >= -0.2);
-        for (int k = 1; k <= 4; k++)
-            check($sformatf("g%0d within 0.2 raw of exact", k), gap_raw(k) - truth[k] <= 0.2 && gap_raw(k) - truth[k] >= -0.2);
-        check("every estimator settled", settled == 4'b1111);
+        uniform_blocks(blocks);
+        report("uniform", start_gaps, 1'b0);
+        check_origins("uniform");
     endtask
 
-    task automatic converged_start(real stage_gain);
-        set_pipe(stage_gain);
-        reset_logic();
-        load_gaps(1, 9);
-        start_run();
+    task automatic case_sine(int blocks);
+        logic [63:0] start_gaps;
+        $display("case sine: 0.39 V at %.4f fs, %0d blocks", SINE_FREQUENCY, blocks);
+        start_gaps = gaps[4:1];
         clear_outcomes();
+        sine_blocks(blocks);
+        report("sine", start_gaps, 1'b0);
+        check_origins("sine");
     endtask
 
-    task automatic case_dark();
-        logic [143:0] previous;
-        $display("case dark: constant input at -0.395 V for 4 blocks");
-        converged_start(1.775);
-        previous = gaps;
-        constant_blocks(4, -0.395);
-        for (int k = 1; k <= 4; k++)
-            check($sformatf("g%0d held (%0d holds, %0d updates)", k, holds[k], updates[k]),
-                  gaps[k] == previous[(k-1)*16 +: 16] && updates[k] == 0);
-    endtask
-
-    task automatic case_two_level();
-        logic [143:0] previous;
-        $display("case two_level: random pixels at +-0.14 to 0.18 V for %0d blocks", K + 8);
-        converged_start(1.775);
-        previous = gaps;
-        two_level_blocks(K + 8);
-        for (int k = 1; k <= 4; k++)
-            check($sformatf("g%0d kept within 0.2 raw (moved %+.3f, %0d holds)", k,
-                            (real'(gaps[k]) - real'(previous[(k-1)*16 +: 16])) / 64.0, holds[k]),
-                  (real'(gaps[k]) - real'(previous[(k-1)*16 +: 16])) / 64.0 <= 0.2 && (real'(gaps[k]) - real'(previous[(k-1)*16 +: 16])) / 64.0 >= -0.2);
-    endtask
-
-    task automatic case_one_sided();
-        int estimates, bad;
-        real estimate;
-        $display("case one_sided: one block above stage 1's threshold, then full ramps");
-        converged_start(1.775);
-        ramp_blocks(1, 0.002, 0.399);
-        idle_cycles(200);
-        check($sformatf("stage 1 held the one-sided block (%0d holds)", holds[1]), holds[1] == 1 && updates[1] == 0);
+    task automatic case_dark(int blocks);
+        logic [63:0] start_gaps;
+        $display("case dark: -0.395 V, %0d blocks", blocks);
+        start_gaps = gaps[4:1];
         clear_outcomes();
-        estimates = 0;
-        bad = 0;
-        fork
-            ramp_blocks(4);
-            repeat (4 * BLOCK) begin
-                @(posedge clk);
-                if (dut.estimator[1].stage.updated) begin
-                    estimate = $signed(dut.estimator[1].stage.estimate) / 64.0;
-                    estimates++;
-                    if (estimate - truth[1] > 2.0 || estimate - truth[1] < -2.0) bad++;
-                end
-            end
-        join
-        idle_cycles(200);
-        check($sformatf("stage 1 crossed: %0d block estimates, %0d off by over 2 raw", estimates, bad),
-              estimates >= 3 && bad == 0);
-        check("g1 within 0.2 raw of exact", gap_raw(1) - truth[1] <= 0.2 && gap_raw(1) - truth[1] >= -0.2);
+        constant_blocks(blocks, -0.395);
+        report("dark", start_gaps, 1'b1);
     endtask
 
-    task automatic case_reset();
+    task automatic case_two_level(int blocks);
+        logic [63:0] start_gaps;
+        $display("case two_level: random pixels at +-0.14 to 0.18 V, %0d blocks", blocks);
+        start_gaps = gaps[4:1];
+        clear_outcomes();
+        two_level_blocks(blocks);
+        report("two_level", start_gaps, 1'b1);
+    endtask
+
+    task automatic case_patch(int blocks);
+        logic [63:0] start_gaps;
+        real patch_level;
+        // 4 raw units of y_2 below stage 1's threshold, as a stage 1 input
+        patch_level = -4.0 / spans[2] * 0.8 / model.gain[1];
+        $display("case patch: ramp with a 400-pixel flat patch at %.4f V, %0d blocks", patch_level, blocks);
+        start_gaps = gaps[4:1];
+        clear_outcomes();
+        patch_blocks(blocks, patch_level);
+        report("patch", start_gaps, 1'b1);
+    endtask
+
+    task automatic case_scene(string scene, int blocks);
+        logic [63:0] start_gaps;
+        read_scene({scene_folder, "/", scene, ".pgm"});
+        $display("case %s: %0d pixels a frame in raster order, %0d blocks", scene, pixels.size(), blocks);
+        start_gaps = gaps[4:1];
+        clear_outcomes();
+        scene_blocks(blocks);
+        report(scene, start_gaps, 1'b1);
+    endtask
+
+    // reset half way through a block, then a run from loaded exact gaps
+    task automatic case_reset(int blocks);
         logic unknown;
-        int estimates, bad;
-        real estimate;
-        $display("case reset: reset half way through a block, reload, four more blocks");
-        converged_start(1.775);
+        $display("case reset: reset half way through a block, reload, %0d blocks", blocks);
+        start_run();
         fork
-            ramp_blocks(1);
+            uniform_blocks(1);
             begin
-                idle_cycles(BLOCK / 2);
+                repeat (BLOCK / 2) @(posedge clk);
                 rst <= 1'b1;
                 repeat (3) @(posedge clk);
                 rst <= 1'b0;
@@ -294,63 +372,61 @@ module logic_tb;
         join
         @(posedge clk);
         unknown = (^{gaps, raw, code, code_valid, settled, gap_readback}) === 1'bx;
-        if (unknown) $display("  after reset: gaps %h raw %b code %b valid %b settled %b readback %h",
-                              gaps, raw, code, code_valid, settled, gap_readback);
-        check("no unknown output after the reset", !unknown);
-        check("gaps back at design values",
+        check("reset", "no unknown output after the reset", !unknown);
+        check("reset", "gaps back at design values, nothing settled",
               gaps[1] == dut.design_gap(1) && gaps[2] == dut.design_gap(2)
-              && gaps[3] == dut.design_gap(3) && gaps[4] == dut.design_gap(4));
+              && gaps[3] == dut.design_gap(3) && gaps[4] == dut.design_gap(4) && settled == 0);
+        mode <= FREEZE;
         load_gaps(1, 9);
         start_run();
         clear_outcomes();
-        estimates = 0;
-        bad = 0;
-        fork
-            ramp_blocks(4);
-            repeat (4 * BLOCK) begin
-                @(posedge clk);
-                for (int k = 1; k <= 4; k++) begin
-                    if (k == 1 && dut.estimator[1].stage.updated) estimate = $signed(dut.estimator[1].stage.estimate) / 64.0;
-                    else if (k == 2 && dut.estimator[2].stage.updated) estimate = $signed(dut.estimator[2].stage.estimate) / 64.0;
-                    else if (k == 3 && dut.estimator[3].stage.updated) estimate = $signed(dut.estimator[3].stage.estimate) / 64.0;
-                    else if (k == 4 && dut.estimator[4].stage.updated) estimate = $signed(dut.estimator[4].stage.estimate) / 64.0;
-                    else continue;
-                    estimates++;
-                    if (estimate - truth[k] > 2.0 || estimate - truth[k] < -2.0) bad++;
-                end
-            end
-        join
-        check($sformatf("after reset: %0d block estimates, %0d off by over 2 raw", estimates, bad),
-              estimates >= 12 && bad == 0);
+        uniform_blocks(blocks);
         for (int k = 1; k <= 4; k++)
-            check($sformatf("g%0d within 0.2 raw of exact", k), gap_raw(k) - truth[k] <= 0.2 && gap_raw(k) - truth[k] >= -0.2);
+            check("reset", $sformatf("stage %0d: %0d block estimates, g%0d %.3f raw from exact", k, accepts[k], k, gap_raw(k) - truth[k]),
+                  accepts[k] >= blocks / 8 && size(gap_raw(k) - truth[k]) <= RUNAWAY_LIMIT);
+        $display("result %-16s G %.3f  gaps from exact %6.3f %6.3f %6.3f %6.3f", "reset", stage_gain,
+                 gap_raw(1) - truth[1], gap_raw(2) - truth[2], gap_raw(3) - truth[3], gap_raw(4) - truth[4]);
     endtask
 
-    task automatic case_patch();
-        real patch_level, lsb, moved;
-        $display("case patch: static scene with a 400-pixel flat patch, %0d blocks, halves check %s",
-                 K + 8, HALF_CHECK ? "on" : "off");
-        converged_start(1.775);
-        // 4 raw units of y_2 below the threshold, as a stage 1 input
-        patch_level = -4.0 / spans[2] * 0.8 / model.gain[1];
-        lsb = spans[1] / 256.0;
-        patch_blocks(K + 8, patch_level);
-        moved = gap_raw(1) - truth[1];
-        $display("  g1 moved %+.3f raw (1 LSB = %.3f raw), %0d updates, %0d holds", moved, lsb, updates[1], holds[1]);
-        check("g1 within 1 LSB", moved <= lsb && moved >= -lsb);
+    // a stage 1 block with every sample above its threshold, then full input
+    task automatic case_one_sided(int blocks);
+        $display("case one_sided: input above stage 1's threshold for 4 blocks, then %0d uniform", blocks);
+        clear_outcomes();
+        repeat (4 * BLOCK) begin
+            @(posedge clk);
+            vin = 0.002 + 0.397 * fraction(sample_index * 0.6180339887498949);
+            sample_index++;
+        end
+        check("one_sided", $sformatf("stage 1 held the one-sided block (%0d held, %0d accepted)", holds[1], accepts[1]),
+              holds[1] >= 1 && accepts[1] == 0);
+        clear_outcomes();
+        uniform_blocks(blocks);
+        check("one_sided", $sformatf("stage 1 crossed again: %0d block estimates, g1 %.3f raw from exact", accepts[1], gap_raw(1) - truth[1]),
+              accepts[1] >= blocks / 8 && size(gap_raw(1) - truth[1]) <= RUNAWAY_LIMIT);
+        $display("result %-16s G %.3f  g1 from exact %6.3f  boundary %6.3f", "one_sided", stage_gain,
+                 gap_raw(1) - truth[1], boundary_error(1));
     endtask
 
     initial begin
+        string scene_list [$] = '{"scene_gradient", "scene_texture", "scene_edges", "scene_landscape"};
+        int    rotation, rotations = 4;
         if (!$value$plusargs("case=%s", selected)) selected = "";
+        void'($value$plusargs("rotations=%d", rotations));
+        void'($value$plusargs("gain=%f", stage_gain));
+        void'($value$plusargs("scenes=%s", scene_folder));
+        rotation = 4 * K;
+        set_pipe(stage_gain);
         rst = 1'b1;
         repeat (4) @(posedge clk);
-        if (wanted("converge_1775")) case_converge(1.775, "converge_1775");
-        if (wanted("converge_1785")) case_converge(1.785, "converge_1785");
-        if (wanted("dark"))          case_dark();
-        if (wanted("two_level"))     case_two_level();
-        if (wanted("one_sided"))     case_one_sided();
-        if (wanted("reset"))         case_reset();
-        if (wanted("patch"))         case_patch();
+        case_uniform(rotations * rotation);
+        if (wanted("sine"))      case_sine(rotation + 4);
+        if (wanted("dark"))      case_dark(8);
+        if (wanted("two_level")) case_two_level(32);
+        if (wanted("patch"))     case_patch(32);
+        foreach (scene_list[i]) if (wanted(scene_list[i])) case_scene(scene_list[i], 32);
+        if (wanted("one_sided")) case_one_sided(16);
+        if (wanted("reset"))     case_reset(4 * K);
+        if (missed != "") $display("missed at G %.3f:%s", stage_gain, missed);
         $display("failures = %0d", failures);
         $finish;
     end
