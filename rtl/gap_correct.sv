@@ -23,7 +23,9 @@ module gap_correct #(
         logic signed [Y_W-1:0] x_k, gap_k;
 
         assign gap_k      = $signed({{(Y_W-GAP_W){1'b0}}, gaps[k]});
-        assign x_k        = partial[k+1] + (raw[10-k] ? (Y_W'(1) <<< (10 - k + FRAC)) : Y_W'(0));
+        // y_(k+1) stays within 0 to 2^(10-k) raw units while every gap is below
+        // its stage weight, so D_k only sets a bit
+        assign x_k        = partial[k+1] | (raw[10-k] ? (Y_W'(1) <<< (10 - k + FRAC)) : Y_W'(0));
         assign partial[k] = raw[10-k] ? x_k - gap_k : x_k;
         assign gap_sum[k] = gap_sum[k-1] + gap_k;
 

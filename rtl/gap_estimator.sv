@@ -2,8 +2,9 @@
 // block of samples each. Over a block it follows the largest x_k with D_k = 0
 // and the smallest with D_k = 1, and counts the sub-bin (half a bin) of each
 // extreme and the three sub-bins outward of it, by the decision of the stage
-// ahead. These counts give the Bin-Reshaping edges on two bin grids half a bin
-// apart, whose mean is the block estimate. An accepted estimate is kept for
+// ahead, with the lowest level seen in each. The extreme's sub-bin is
+// reshaped against the two next to it, with the sub-bin edges taken at those
+// lowest levels, which gives each edge of the gap. An accepted estimate is kept for
 // the block's origin in a shift ring with one entry per stage and origin, and
 // the published gap is the mean over the stage's origins that hold one.
 module gap_estimator #(
@@ -54,10 +55,15 @@ module gap_estimator #(
     // for both decisions of the stage ahead, indexed {sub-bin, branch}
     typedef logic [8*COUNT_W-1:0] counts_t;
 
+    // lowest level seen in each sub-bin, as its offset from the sub-bin's
+    // lower edge; all ones while the sub-bin is empty
+    typedef logic [4*HALF_LOG2-1:0] lowest_t;
+
     typedef struct packed {
         logic             seen;
         logic [SUB_W-1:0] extreme;
         counts_t          counts;
+        lowest_t          lowest;
     } side_t;
 
     side_t below, above;
@@ -65,9 +71,11 @@ module gap_estimator #(
     // sub-bin of the sample; the origin moves by s/(2K) each block of a stage
     logic [X_W:0]     position;
     logic [SUB_W-1:0] sample_sub_bin;
+    logic [HALF_LOG2-1:0] sample_offset;
 
     assign position       = {1'b0, x} + (X_W+1)'(4 << HALF_LOG2) - ((X_W+1)'(origin) << (HALF_LOG2 - K_LOG2));
     assign sample_sub_bin = position[X_W:HALF_LOG2];
+    assign sample_offset  = position[HALF_LOG2-1:0];
 
     function automatic logic [COUNT_W-1:0] count_of(counts_t counts, logic [2:0] index);
         return counts[index * COUNT_W +: COUNT_W];
@@ -77,22 +85,38 @@ module gap_estimator #(
         return counts_t'(1) << (index * COUNT_W);
     endfunction
 
-    function automatic side_t count_sample(side_t side, logic [SUB_W-1:0] sub_bin, logic branch_bit,
-                                           logic gap_is_up);
+    function automatic logic [HALF_LOG2-1:0] lowest_of(lowest_t lowest, logic [1:0] index);
+        return lowest[index * HALF_LOG2 +: HALF_LOG2];
+    endfunction
+
+    function automatic side_t count_sample(side_t side, logic [SUB_W-1:0] sub_bin, logic [HALF_LOG2-1:0] offset,
+                                           logic branch_bit, logic gap_is_up);
         side_t next = side;
         logic signed [SUB_W:0] inward;
+        logic [1:0] index;
+        lowest_t    lowest;
         inward = gap_is_up ? $signed({1'b0, sub_bin}) - $signed({1'b0, side.extreme})
                            : $signed({1'b0, side.extreme}) - $signed({1'b0, sub_bin});
+        index  = 2'(-inward);
         if (!side.seen || inward > 3) begin
             next.seen    = 1'b1;
             next.extreme = sub_bin;
             next.counts  = single({2'd0, branch_bit});
+            next.lowest  = {{(3*HALF_LOG2){1'b1}}, offset};
         end else if (inward > 0) begin
             next.extreme = sub_bin;
             next.counts  = (side.counts << (inward[1:0] * 2 * COUNT_W)) | single({2'd0, branch_bit});
+            lowest       = (side.lowest << (inward[1:0] * HALF_LOG2)) | lowest_t'((1 << (inward[1:0] * HALF_LOG2)) - 1);
+            lowest[HALF_LOG2-1:0] = offset;
+            next.lowest  = lowest;
         end else if (inward >= -3) begin
-            if (count_of(side.counts, {2'(-inward), branch_bit}) != FULL)
-                next.counts = side.counts + single({2'(-inward), branch_bit});
+            if (count_of(side.counts, {index, branch_bit}) != FULL)
+                next.counts = side.counts + single({index, branch_bit});
+            if (offset < lowest_of(side.lowest, index)) begin
+                lowest = side.lowest;
+                lowest[index * HALF_LOG2 +: HALF_LOG2] = offset;
+                next.lowest = lowest;
+            end
         end
         return next;
     endfunction
@@ -105,14 +129,18 @@ module gap_estimator #(
     logic [BLOCK_LOG2-1:0]   block_count;
     logic [$clog2(RING)-1:0] step;
 
-    // sample accumulation
+    // sample accumulation, one side a sample
+    side_t counted;
+
+    assign counted = count_sample(decision ? above : below, sample_sub_bin, sample_offset, branch, !decision);
+
     always_ff @(posedge clk) begin
         if (rst || state == FLUSHING || (state == COUNTING && !run)) begin
             below <= '0;
             above <= '0;
         end else if (state == COUNTING && run && sample_valid && in_range) begin
-            if (decision) above <= count_sample(above, sample_sub_bin, branch, 1'b0);
-            else          below <= count_sample(below, sample_sub_bin, branch, 1'b1);
+            if (decision) above <= counted;
+            else          below <= counted;
         end
     end
 
@@ -137,6 +165,7 @@ module gap_estimator #(
     logic counts_ok;
 
     assign counts_ok = below.seen && above.seen
+                    && below_total[2] != 0 && above_total[1] != 0 && above_total[3] != 0
                     && below_total[1] + below_total[2] >= MIN_COUNT && below_total[2] + below_total[3] >= MIN_COUNT
                     && above_total[1] + above_total[2] >= MIN_COUNT && above_total[2] + above_total[3] >= MIN_COUNT
                     && !saturated(below.counts) && !saturated(above.counts);
@@ -219,13 +248,37 @@ module gap_estimator #(
         divide_count <= '0;
     endtask
 
-    // Bin-Reshaping edges: grid P has the extreme in the upper half of its
-    // edge bin (edge sub-bins 0 and 1, outer 2 and 3), grid Q in the lower
-    // half (edge sub-bin 0, outer 1 and 2). Each division gives s times a
-    // count ratio; edge_sum adds the four of them.
-    function automatic logic [DIVIDEND_W-1:0] ratio_top(logic [TOTAL_W-1:0] part);
-        return DIVIDEND_W'(part) << S_LOG2;
-    endfunction
+    // Bin-Reshaping edges. Below the gap, sub-bins 1 and 2 span from the
+    // lowest level of sub-bin 2 to that of sub-bin 0 and hold c1 + c2
+    // samples, so the edge lies c0 times that span over c1 + c2 above the
+    // lowest level of sub-bin 0. Above the gap, the same is measured down from
+    // the lowest level of sub-bin 1, with the span up to sub-bin 3. Taking
+    // the span and the start from levels, not from nominal bin edges, removes
+    // most of the error of the uneven backend levels.
+    logic [HALF_LOG2+1:0] below_span, above_span;
+
+    assign below_span = (HALF_LOG2+2)'(2 << HALF_LOG2) + lowest_of(below.lowest, 0) - lowest_of(below.lowest, 2);
+    assign above_span = (HALF_LOG2+2)'(2 << HALF_LOG2) + lowest_of(above.lowest, 3) - lowest_of(above.lowest, 1);
+
+    // operands of the next division: 0 and 1 the edges below and above, 2 to
+    // 5 the fractions of pairs (1, 2) and (2, 3) below, then above
+    logic [2:0]              next_operation;
+    logic                    next_above, next_outer_pair;
+    logic [3:0][TOTAL_W-1:0] next_totals;
+    logic [TOTAL_W-1:0]      next_inner;
+    logic [DIVIDEND_W-1:0]   next_top;
+    logic [TOTAL_W-1:0]      next_bottom;
+
+    assign next_operation  = state == CHECKING ? 3'd0 : operation + 1'b1;
+    assign next_above      = next_operation == 3'd1 || next_operation >= 3'd4;
+    assign next_outer_pair = next_operation == 3'd3 || next_operation == 3'd5;
+    assign next_totals     = next_above ? above_total : below_total;
+    assign next_inner      = next_outer_pair ? next_totals[2] : next_totals[1];
+
+    assign next_top    = next_operation < 3'd2 ? DIVIDEND_W'(next_totals[0]) * (next_above ? above_span : below_span)
+                                               : DIVIDEND_W'(next_inner) * 6;
+    assign next_bottom = next_operation < 3'd2 ? next_totals[1] + next_totals[2]
+                                               : next_inner + (next_outer_pair ? next_totals[3] : next_totals[2]);
 
     logic [EDGES_W-1:0]      edge_sum;
     logic [3:0][1:0]         new_fractions;
@@ -241,8 +294,10 @@ module gap_estimator #(
     assign window  = WINDOWS[stage_index * GAP_W +: GAP_W];
 
     assign estimate = (($signed({{(EST_W-SUB_W){1'b0}}, above.extreme})
-                      - $signed({{(EST_W-SUB_W){1'b0}}, below.extreme}) + 2) <<< HALF_LOG2)
-                    - $signed({{(EST_W-EDGES_W){1'b0}}, (edge_sum + 1'b1) >> 1});
+                      - $signed({{(EST_W-SUB_W){1'b0}}, below.extreme}) + 1) <<< HALF_LOG2)
+                    + $signed({{(EST_W-HALF_LOG2){1'b0}}, lowest_of(above.lowest, 1)})
+                    - $signed({{(EST_W-HALF_LOG2){1'b0}}, lowest_of(below.lowest, 0)})
+                    - $signed({{(EST_W-EDGES_W){1'b0}}, edge_sum});
     assign from_gap    = estimate - current;
     assign from_design = estimate - nominal - referral;
     assign stored      = (from_design + (1 << (STORE_SHIFT - 1))) >>> STORE_SHIFT;
@@ -254,7 +309,8 @@ module gap_estimator #(
     // above through D = 0, so every later estimated gap enters with weight 1.
     // The ring keeps estimates with the later gaps' distance from their design
     // values taken out, and a published gap takes it back in, so a change of
-    // a later gap moves the earlier ones with it at once.
+    // a later gap reaches the earlier ones at their next block end, whether
+    // that block is accepted or not.
     always_comb begin
         referral = '0;
         for (int k = 2; k <= 4; k++)
@@ -268,9 +324,6 @@ module gap_estimator #(
         return value == 0 ? 2'd0 : value > 4 ? 2'd3 : 2'(value - 1);
     endfunction
 
-    function automatic logic [DIVIDEND_W-1:0] sixfold(logic [TOTAL_W-1:0] count);
-        return DIVIDEND_W'(count) * 6;
-    endfunction
 
     // mean over the origins of the stage that hold an estimate
     logic signed [STORE_W+K_LOG2:0] sum;
@@ -278,13 +331,12 @@ module gap_estimator #(
     logic signed [STORE_W-1:0]      head_estimate;
     logic [STORE_W+K_LOG2:0]        sum_size;
     logic signed [GAP_W:0]    mean_offset;
-    logic signed [EST_W-1:0]  published, change;
+    logic signed [EST_W-1:0]  published;
 
     assign head_estimate = $signed(head[ENTRY_W-1 -: STORE_W]);
     assign sum_size      = sum < 0 ? -sum : sum;
     assign mean_offset   = sum < 0 ? -$signed({1'b0, quotient[GAP_W-1:0]}) : $signed({1'b0, quotient[GAP_W-1:0]});
     assign published     = nominal + mean_offset + referral;
-    assign change        = published - current;
 
     // block sequence
     always_ff @(posedge clk) begin
@@ -348,25 +400,17 @@ module gap_estimator #(
                     if (&check_step) begin
                         operation <= '0;
                         edge_sum  <= '0;
-                        start_divide(ratio_top(below_total[0] + below_total[1]), below_total[2] + below_total[3]);
+                        start_divide(next_top, next_bottom);
                         state <= DIVIDING;
                     end
                 end
 
                 DIVIDING: if (divide_count == DIVIDEND_W) begin
                     operation <= operation + 1'b1;
-                    if (operation < 4) edge_sum <= edge_sum + EDGES_W'(quotient);
-                    else               new_fractions[operation - 4] <= fraction_code(quotient);
-                    case (operation)
-                        3'd0: start_divide(ratio_top(below_total[0]), below_total[1] + below_total[2]);
-                        3'd1: start_divide(ratio_top(above_total[0] + above_total[1]), above_total[2] + above_total[3]);
-                        3'd2: start_divide(ratio_top(above_total[0]), above_total[1] + above_total[2]);
-                        3'd3: start_divide(sixfold(below_total[1]), below_total[1] + below_total[2]);
-                        3'd4: start_divide(sixfold(below_total[2]), below_total[2] + below_total[3]);
-                        3'd5: start_divide(sixfold(above_total[1]), above_total[1] + above_total[2]);
-                        3'd6: start_divide(sixfold(above_total[2]), above_total[2] + above_total[3]);
-                        default: state <= DECIDING;
-                    endcase
+                    if (operation < 2) edge_sum <= edge_sum + EDGES_W'(quotient);
+                    else               new_fractions[operation - 2] <= fraction_code(quotient);
+                    if (operation == 3'd5) state <= DECIDING;
+                    else                   start_divide(next_top, next_bottom);
                 end
 
                 DECIDING: begin
@@ -396,11 +440,7 @@ module gap_estimator #(
                 end
 
                 PUBLISHING: if (divide_count == DIVIDEND_W) begin
-                    if (run && holding != 0) begin
-                        gaps[stage_index + 1] <= GAP_W'(published);
-                        for (int k = 1; k <= 3; k++)
-                            if (k < stage_index + 1) gaps[k] <= GAP_W'($signed({1'b0, gaps[k]}) + change);
-                    end
+                    if (run && holding != 0) gaps[stage_index + 1] <= GAP_W'(published);
                     settled[stage_index + 1] <= holding == K;
                     if (stage_index == 0) origin <= origin + 1'b1;
                     stage_index <= stage_index == 0 ? 2'd3 : stage_index - 1'b1;

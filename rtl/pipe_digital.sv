@@ -94,11 +94,12 @@ module pipe_digital #(
     assign remainder[8] = {{2{y1_held[Y_W-1]}}, y1_held};
 
     for (genvar bit_index = 7; bit_index >= 0; bit_index--) begin : divide
-        logic signed [Y_W+1:0] doubled;
+        logic signed [Y_W+1:0] doubled, reduced;
 
         assign doubled              = remainder[bit_index+1] <<< 1;
-        assign quotient[bit_index]  = doubled >= span_held;
-        assign remainder[bit_index] = quotient[bit_index] ? doubled - span_held : doubled;
+        assign reduced              = doubled - span_held;
+        assign quotient[bit_index]  = !reduced[Y_W+1];
+        assign remainder[bit_index] = quotient[bit_index] ? reduced : doubled;
     end
 
     assign code_next = (y1_held <= 0)         ? 8'd0
@@ -135,28 +136,10 @@ module pipe_digital #(
     end
 
     // input of the stage the estimator serves now
-    logic [1:0]           stage_index;
+    logic [1:0]            stage_index;
     logic signed [Y_W-1:0] x_selected;
-    logic [X_W-1:0]       x_sample;
-    logic                 x_in_range, x_decision, x_branch, x_valid;
 
     assign x_selected = stage_x[stage_index + 1];
-
-    always_ff @(posedge clk) begin
-        if (rst) begin
-            x_sample   <= '0;
-            x_in_range <= 1'b0;
-            x_decision <= 1'b0;
-            x_branch   <= 1'b0;
-            x_valid    <= 1'b0;
-        end else begin
-            x_sample   <= x_selected[X_W-1:0];
-            x_in_range <= x_selected[Y_W-1:X_W] == 0;
-            x_decision <= aligned_raw[9 - stage_index];
-            x_branch   <= stage_index != 0 && aligned_raw[10 - stage_index];
-            x_valid    <= aligned_valid;
-        end
-    end
 
     logic [4:1][GAP_W-1:0] estimated_gaps;
     logic [K_LOG2-1:0]     origin;
@@ -174,11 +157,11 @@ module pipe_digital #(
         .clk,
         .rst,
         .run          (mode == RUN),
-        .sample_valid (x_valid),
-        .x            (x_sample),
-        .in_range     (x_in_range),
-        .decision     (x_decision),
-        .branch       (x_branch),
+        .sample_valid (aligned_valid),
+        .x            (x_selected[X_W-1:0]),
+        .in_range     (x_selected[Y_W-1:X_W] == 0),
+        .decision     (aligned_raw[9 - stage_index]),
+        .branch       (stage_index != 0 && aligned_raw[10 - stage_index]),
         .load         (mode == LOAD && gap_write && gap_address >= 1 && gap_address <= 4),
         .load_index   (2'(gap_address - 1)),
         .load_value   (gap_data),
