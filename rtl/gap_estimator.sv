@@ -4,9 +4,10 @@
 // extreme and the three sub-bins outward of it, by the decision of the stage
 // ahead, with the lowest level seen in each. The extreme's sub-bin is
 // reshaped against the two next to it, with the sub-bin edges taken at those
-// lowest levels, which gives each edge of the gap. An accepted estimate is kept for
-// the block's origin in a shift ring with one entry per stage and origin, and
-// the published gap is the mean over the stage's origins that hold one.
+// lowest levels, which gives each edge of the gap. An accepted estimate is
+// kept for the block's origin in a shift ring with one entry per stage and
+// origin, and the published gap is the mean over the stage's origins that
+// hold one.
 module gap_estimator #(
     parameter int GAP_W      = 16,
     parameter int X_W        = 16,
@@ -181,9 +182,9 @@ module gap_estimator #(
     assign head   = ring[0];
     assign learnt = head[ENTRY_W-1 -: STORE_W] != EMPTY;
 
-    // shape of one branch on one side: no sub-bin outgrows the one outward
-    // of it, the outermost follows its neighbours loosely, and sub-bins 1
-    // and 2 split as this origin has learnt, within count noise
+    // shape of one branch on one side: the extreme's sub-bin, which is
+    // partly covered, may not outgrow its neighbours, and the pairs (1, 2)
+    // and (2, 3) split as this origin has learnt, within count noise
     function automatic logic [4:0] root(logic [COUNT_W:0] value);
         logic [4:0] result = '0;
         for (int b = 4; b >= 0; b--)
@@ -324,14 +325,13 @@ module gap_estimator #(
         return value == 0 ? 2'd0 : value > 4 ? 2'd3 : 2'(value - 1);
     endfunction
 
-
     // mean over the origins of the stage that hold an estimate
     logic signed [STORE_W+K_LOG2:0] sum;
     logic [K_LOG2:0]                holding;
     logic signed [STORE_W-1:0]      head_estimate;
     logic [STORE_W+K_LOG2:0]        sum_size;
-    logic signed [GAP_W:0]    mean_offset;
-    logic signed [EST_W-1:0]  published;
+    logic signed [GAP_W:0]          mean_offset;
+    logic signed [EST_W-1:0]        published;
 
     assign head_estimate = $signed(head[ENTRY_W-1 -: STORE_W]);
     assign sum_size      = sum < 0 ? -sum : sum;
@@ -364,7 +364,7 @@ module gap_estimator #(
                 settled <= '0;
             end
 
-            // the quotient bits shift in whatever the state; only DIVIDING reads them
+            // the divider steps in every state; its users wait for divide_count
             if (divide_count != DIVIDEND_W) begin
                 remainder    <= fits ? partial - {1'b0, divisor} : partial;
                 quotient     <= {quotient[DIVIDEND_W-2:0], fits};

@@ -27,9 +27,11 @@ module pipe_digital #(
     localparam logic [1:0] RUN = 2'd0, FREEZE = 2'd1, LOAD = 2'd2;
     localparam int Y_W = 18;
     localparam int X_W = 16;
-    // design gaps in raw units times 2^FRAC: the flip-around stage with
-    // C1:C2 = 11:14 and beta = 0.52 on the budgeted OTA gain (50 dB in stages 1
-    // and 2, 55 dB after), which gives G = 1.775 and 1.780
+
+    // design gaps in raw units times 2^FRAC: flip-around stages with
+    // C1:C2 = 11:14 and beta = 0.52 on the budgeted OTA gain (50 dB in stages
+    // 1 and 2, 55 dB after), which gives G = 1.775 in stages 1 and 2 and
+    // 1.780 after
     function automatic logic [GAP_W-1:0] design_gap(input int k);
         case (k)
             1:       return 16'd22737;
@@ -44,7 +46,8 @@ module pipe_digital #(
         endcase
     endfunction
 
-    // accepted block estimates lie within this window around the published gap
+    // an accepted block estimate lies within 8, 4, 3 and 2 raw units of the
+    // published gap in stages 1 to 4
     localparam logic [4*GAP_W-1:0] WINDOWS = {16'd128, 16'd192, 16'd256, 16'd512};
 
     // capture and align
