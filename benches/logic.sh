@@ -22,7 +22,7 @@ build_icarus() {
     iverilog -g2012 -o "$output" "$@" >"$output.log" 2>&1 || { cat "$output.log" >&2; exit 1; }
 }
 
-# Icarus would take about ten minutes for the estimator cases, so they run
+# Icarus takes over twenty times as long for the estimator cases, so they run
 # in Verilator; the reset test stays in Icarus, which keeps unknown values
 verilator --binary --timing -O2 -j 1 -Wno-fatal -Wno-lint -Wno-style --top-module logic_tb \
     -Mdir logic_tb "$repo"/tests/sv/logic_tb.sv "$repo"/model/pipe_model.sv "${rtl[@]}" \

@@ -5,32 +5,44 @@ The logic (``rtl/``) turns the ten latched decisions of the pipe into the
 8-bit code. It captures each decision on the clock edge opposite to the one
 that made it, aligns the ten decisions of one sample into the raw word
 x = sum of D_k·2^(10-k), removes the stage gaps with y = x - g·D from stage 9
-to stage 1, and divides by the span S_1 = 1024 - sum of g_k. Four
-Bin-Reshaping estimators track the gaps of stages 1 to 4 in the background.
+to stage 1, and divides by the span S_1 = 1024 - sum of g_k. One
+Bin-Reshaping estimator serves stages 4, 3, 2 and 1 in turn and tracks their
+gaps in the background.
 
 Number format
 -------------
 
 Gaps are unsigned 16-bit numbers with 6 fractional bits, so one gap LSB is
 1/64 raw unit and the largest gap is 1023.98 raw units. The corrected values
-y_k, the stage inputs x_k and the span S_1 are signed 22-bit numbers with the
+y_k, the stage inputs x_k and the span S_1 are signed 18-bit numbers with the
 same 6 fractional bits. A gap written from a real value is rounded to the
-nearest 1/64. The design gaps at G = 1.775 (9 stages with step 0.8 V·(G - 1))
-are:
+nearest 1/64.
+
+The design gaps, which a reset loads, are those of flip-around stages with
+C1:C2 = 11:14 and β = 0.52 on the OTA gain that the plan budgets (50 dB in
+stages 1 and 2, 55 dB after). The loop factor F then gives G = 1.775 in
+stages 1 and 2 and 1.780 after. No characterised gain exists yet, and once the
+gain bench has run at every corner the values should move to the middle of
+its spread. Compared with gaps worked out with F = 1 at G = 1.775 they sit
+4.0, 2.3, 1.3 and 0.6 raw units lower in stages 1 to 4.
 
 =====  ===========  ==============
 Stage  Gap (raw)    Stored (x64)
 =====  ===========  ==============
-1      359.272      22993
-2      169.956      10877
-3      79.525       5090
-4      36.690       2348
-5      16.614       1063
-6      7.332        469
-7      3.117        199
-8      1.249        80
-9      0.450        29
+1      355.272      22737
+2      167.699      10733
+3      78.251       5008
+4      36.045       2307
+5      16.292       1043
+6      7.173        459
+7      3.040        195
+8      1.213        78
+9      0.434        28
 =====  ===========  ==============
+
+The fixed gaps of stages 5 to 9 are held in registers of 11, 10, 9, 8 and 7
+bits, which reach 32, 16, 8, 4 and 2 raw units, and a larger written value
+saturates.
 
 The code is floor(256·y_1/S_1) clamped to 0..255, worked out by an 8-step
 restoring division, so it is exact. ``measure/correction.py`` does the same
@@ -60,43 +72,102 @@ Stage    Decides at          Captured on  Delay after capture
 Gap estimator
 -------------
 
-Each of the four estimators watches x_k = D_k·2^(10-k) + y_(k+1) over a block
-of 4096 samples. The samples fall into bins of s = 4 raw units whose origin
-moves by s/K = 0.125 raw unit every block, through K = 32 positions. On each
-side of the gap we keep the bin holding the extreme sample (the edge bin) and
-its outer neighbour, each counted in two halves. When the extreme moves into
-the next bin the edge bin becomes the neighbour, so the counts are exact for
-the final extreme without storing a histogram. At the block end the edges
-follow equation 5 of the decision boundary gap estimation paper::
+The estimator works on blocks of 4096 samples and serves one stage a block,
+in the order 4, 3, 2, 1. A stage is therefore read on a backend whose later
+gaps were published just before its block started, and no gap changes while
+a block is counted. The correction hands it x_k = D_k·2^(10-k) + y_(k+1) of
+the stage it serves.
 
-    gap = s·(bin_above - bin_below + 1) - s·edge_below/outer_below
-                                        - s·edge_above/outer_above
+Counting
+~~~~~~~~
 
-with one serial divider per estimator. The published gap is the mean of the
-last 32 accepted block estimates.
+The coarse bins are s = 4 raw units wide and are counted in halves, which
+we call sub-bins (2 raw units). On each side of the gap (D_k = 0 below,
+D_k = 1 above) the estimator follows the extreme sample, the largest x_k
+below and the smallest above, and counts the sub-bin that holds it (sub-bin
+0) and the three sub-bins outward of it (1 to 3). Each sub-bin is counted
+separately for each decision of the stage ahead (D_(k-1), none for stage 1)
+in saturating 8-bit counters, and for each sub-bin the lowest level seen is
+kept as an offset within the sub-bin. When the extreme moves inward by one
+to three sub-bins the counts move outward with it, and a larger move
+restarts the side.
 
-A block estimate is accepted only when all of these hold, and otherwise the
-gap is held:
+Sub-bins 1 and 2 form the outer bin. Below the gap they hold c1 + c2 samples
+and span from the lowest level of sub-bin 2 to the lowest level of sub-bin 0,
+so the density per raw unit is known. The partly covered sub-bin 0 then ends
+c0 divided by that density above its own lowest level, and that is the edge.
+Above the gap the edge is found the same way, measured down from the lowest
+level of sub-bin 1 with the span from there to the lowest level of sub-bin 3.
+This is equation 5 of the decision boundary gap estimation paper with the
+nominal bin width replaced by the measured span and the nominal bin edge by
+the lowest level in the bin. With the nominal edges the uneven backend levels
+left stage 2 about 0.2 raw unit low even after averaging over the origins
+(see the note on the estimator's bin edges).
 
-* each of the four bins holds at least 4 samples,
-* the two halves of each outer bin differ by no more than half their sum
-  plus 4, and no edge bin holds more than twice its neighbour plus 4 (the
-  check against a flat patch),
-* the estimate lies within the acquisition window around the reference gap
-  (16, 8, 4 and 4 raw units for stages 1 to 4), which covers the gain spread
-  of 1.775 to 1.785 and the scatter of single blocks,
-* once the estimator has settled, the estimate also lies within 2 raw units
-  of the published gap.
+The sub-bin grid moves by 1/8 raw unit each time a stage gets a block, through
+K = 16 origins across one sub-bin, which is the period of the grid.
 
-The reference is the design gap after reset and the written gap after a load.
-An estimator settles after 32 accepted blocks counted while every later
-estimator is settled, so stage 4 settles first and stage 1 last. A loaded gap
-is settled at once. A stage's block restarts whenever a later gap changes.
+Checks
+~~~~~~
 
-With s = 8, as first planned, the stage 4 estimate came out 0.5 to 0.8 raw
-unit low on a full-scale ramp. Its outer bins then reach 0.2 V into stage 4's
-input range, where the folded input density of stages 1 to 3 steps, so the
-bins no longer see a uniform density. With s = 4 this error is gone.
+A block estimate is accepted when all of the following hold, and otherwise
+the stage keeps what it has:
+
+* both extremes were seen, the sub-bins that the edges use are not empty,
+  the pairs (1, 2) and (2, 3) on each side hold at least 12 samples each,
+  and no counter saturated,
+* for each side and each decision ahead, c0 ≤ 2·c1 + 4 and
+  c0 + c1 ≤ 2·(c2 + c3) + 4, because sub-bin 0 is only partly covered,
+* for each side and each decision ahead, the inner sub-bin of the pairs
+  (1, 2) and (2, 3) takes the fraction that this origin has learnt, within
+  |12·c_inner - (3 + 2q)·n| ≤ 24·√n + n + 24 for a pair of n samples, which
+  is about three standard deviations of the counts and of the learnt value
+  plus the rounding of q; before the origin has learnt, the check is
+  |c_inner - c_outer| ≤ n/2 + 4,
+* the estimate lies within 8, 4, 3 and 2 raw units of the published gap for
+  stages 1 to 4, and within 7.75 raw units of the design gap once the later
+  gaps' share (below) is taken out.
+
+The fraction check matters because the sub-bins cover unequal input widths
+on the uneven backend, so halves judged against equality reject a uniform
+input. At one origin of stage 4 at G = 1.780, two neighbouring sub-bins held
+243 and 111 samples of a uniform block. The learnt fractions are
+those of the origin's last accepted block, in steps of 1/6 from 1/4 to 3/4.
+
+Memory and publication
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each origin of each stage keeps its last accepted block in a shift ring of
+64 entries (16 origins, 4 stages). Its head is the entry of the block being
+counted.
+
+============  =====  ========================================================
+Field         Bits   Meaning
+============  =====  ========================================================
+estimate      6      offset from the design gap in quarter raw units, with
+                     the later gaps' share taken out; -32 marks an origin
+                     that holds none
+fractions     4 x 2  learnt code q of pairs (1, 2) and (2, 3), below and
+                     above the gap; the inner sub-bin's share is (3 + 2q)/12
+============  =====  ========================================================
+
+At every block end the ring turns once around, 64 steps, and sums the
+stage's entries that hold an estimate. The published gap is the design gap
+plus their mean plus the later gaps' share, and then the ring steps once more
+to the next block's entry. A block of a stage takes the 4096 samples and
+about 210 cycles for the checks, six serial divisions, the turn and the mean,
+so 64 blocks visit every origin of every stage once in about 276,000 cycles
+(13.8 ms at 20 MHz).
+
+A later gap's error moves both edges of a stage's gap. The edge below the gap
+is read with D = 1 in the next three stages and the edge above with D = 0, so
+each of the later estimated gaps enters stage k's estimate with weight 1. That
+share is right, because it cancels the later errors at stage k's own
+boundary, but an entry that keeps it goes stale when a later gap moves. The
+ring therefore stores estimate - design gap - sum over the later estimated
+stages of (g_j - design g_j), and publication adds the current sum back. A
+stage then follows a later gap at its next block end, even when its own
+blocks are held.
 
 ``pipe_digital``
 ----------------
@@ -116,30 +187,58 @@ gaps[9:1][15:0]           out  all nine gaps
 raw[9:0]                  out  raw word x of the sample whose code is on ``code``
 code[7:0]                 out  corrected code
 code_valid                out  high once the pipeline holds a real sample after reset
-settled[4:1]              out  estimator k has settled
+settled[4:1]              out  every origin of stage k holds an estimate
 ========================  ===  =======================================================
 
-In run mode the estimators collect blocks and update stages 1 to 4. Freeze
-holds every gap. In load mode each strobe of ``gap_write`` writes
-``gap_data`` into the addressed stage. For stages 1 to 4 the write also sets
-the reference and the whole averaging history, so the written gap is published
-unchanged until the estimator replaces it. Every register has a synchronous
-reset, and the reset test finds no unknown output after it.
+In run mode the estimator counts blocks and publishes the gaps of stages 1
+to 4. Freeze holds every gap, and the block being counted restarts when run
+returns. In load mode each strobe of ``gap_write`` writes ``gap_data`` into
+the addressed stage. A write to any of stages 1 to 4 also empties the ring,
+so a written gap is published unchanged until its stage accepts a block,
+which then stands alone in the mean. A reset empties the ring as well and
+loads the design gaps. Every register but the ring's learnt fractions has a
+synchronous reset, and the fractions are read only beside an estimate. The
+reset test finds no unknown output after a reset.
 
 The parameters are ``BLOCK_LOG2`` (12), ``S_LOG2`` (8, so s = 4 raw units at
-6 fractional bits), ``K_LOG2`` (5) and ``HALF_CHECK`` (1).
+6 fractional bits) and ``K_LOG2`` (4).
 
 =====================  =============================================================
 Module                 Ports beyond clk and rst
 =====================  =============================================================
 pipe_align             d[10:1] in; raw[9:0], valid out
 gap_correct            raw[9:0], gaps[9:1][15:0] in; stage_x[4:1], y1, span out
-                       (signed 22 bits), purely combinational
-gap_estimator          run, sample_valid, x, decision, block_end, origin_index[4:0],
-                       restart, later_settled, load, load_value[15:0] in;
-                       gap[15:0], settled, updated, held out
+                       (signed 18 bits), purely combinational
+gap_estimator          run, sample_valid, x[15:0], in_range, decision, branch, load,
+                       load_index[1:0], load_value[15:0] in; stage_index[1:0],
+                       origin[3:0], gaps[4:1][15:0], settled[4:1], accepted, held out
 pipe_cosim             pins[10:0] = {clk, d1..d10} in; codes[8:0] = {valid, code} out
 =====================  =============================================================
+
+Size
+----
+
+``make synth`` reads the logic with Yosys's built-in ``read_slang``, maps it
+to the kit's typical standard cells with the script, constraints and cell
+exclusions of the OpenROAD flow's synthesis (``abc_speed``, 50 ns), and fails
+when the logic holds more than 1,500 flops or 15,000 cells. Its outputs are
+in ``build/synth``. On the logic as committed it printed:
+
+=======================  ======
+Figure                   Count
+=======================  ======
+flops                    1,462
+cells                    14,231
+=======================  ======
+
+Of the flops, 896 are the ring, 206 the counts, extremes and lowest levels of
+the two sides, 109 the gaps and about 250 the capture, the code path, the
+divider and the block sequence. The four estimators of the first cut had
+4,392 flops and 47,283 cells, most of them in their 32-entry histories.
+Sharing one datapath among the four stages and keeping per origin only a
+6-bit estimate and four 2-bit fractions is what brought the logic within
+its budget. The correction alone maps to about 3,100 cells, because the flow
+builds its adders as Kogge-Stone carry trees.
 
 Link into ngspice (d_cosim)
 ---------------------------
@@ -153,7 +252,7 @@ freezes them. From then on it writes one line a sample to ``codes.txt`` in the
 current folder.
 
 This link was run with ``benches/cosim_smoke.sp`` (pulse-source decisions, 20
-MHz clock, design gaps at G = 1.775). All 303 samples written to
+MHz clock, the F = 1 gaps at G = 1.775). All 303 samples written to
 ``codes.txt`` matched the expected raw words and the codes of
 ``measure.correction.correct``, and the deck took 1.6 s.
 
@@ -164,7 +263,7 @@ Build the simulation image once in the run folder, next to ``gaps.txt``::
         rtl/pipe_digital.sv rtl/pipe_cosim.sv
 
 ``gaps.txt`` holds nine numbers in raw units, stages 1 to 9, one a line. The
-design gaps at G = 1.775 are::
+smoke deck loads the gaps worked out with F = 1 at G = 1.775::
 
     359.272
     169.956
@@ -222,60 +321,103 @@ Logic bench
 -----------
 
 ``benches/logic.sh`` builds ``tests/sv/logic_tb.sv`` (the model driving
-``pipe_digital``), ``tests/sv/reset_tb.sv`` and the d_cosim smoke deck, runs
-them (two Icarus runs side by side, about two minutes) and prints
-``failures = N`` and ``unknown_outputs = N``. A failed smoke comparison adds
-one failure. The model stages are flip-around stages with C1:C2 = 11:14 and
-a loop factor F < 1 that gives the stated gain, so the exact gaps differ from
-the design gaps. The input is a full-scale ramp of 4096 samples a block,
-alternately rising and falling, moved by a fraction of a step each block.
+``pipe_digital``) with Verilator, runs it at G = 1.775, 1.780 and 1.785 in
+every stage, runs the reset test ``tests/sv/reset_tb.sv`` in Icarus, which
+keeps unknown values, and runs the d_cosim smoke deck. It prints one result
+line a case, the cases that missed, ``failures = N`` and
+``unknown_outputs = N``. A failed smoke comparison adds one failure. Icarus
+took 135 s for the convergence case alone, where Verilator takes 6 s, so the
+cases run in Verilator.
 
-We check each estimated gap two ways. The error against the exact gap
-includes the errors of the later estimated gaps, because a wrong g_(k+1)
-moves one edge of stage k's gap. Stage 1's error is roughly its own error
-plus those of stages 2, 3 and 4. The boundary error removes that share and is
-the step left at stage k's own boundary, which is what the code sees (the
-ideal pipe gives the same DNL with either gap set).
+The model stages are flip-around stages with C1:C2 = 11:14 and a loop factor
+F that gives the stated gain, so the exact gaps differ from the design gaps by
+up to 5 raw units. Stages 5 to 9 are loaded with their exact gaps. Each gain
+runs the cases below in this order on one logic, as a camera would see one
+scene after another, so the first block of a case starts in the previous one.
 
-Results of the run of ``benches/logic.sh`` (Icarus, noiseless model):
+==============  ==========================================================  ======
+Case            Input                                                       Blocks
+==============  ==========================================================  ======
+uniform         from reset; uniform over the full scale, as a golden-       256
+                ratio sequence
+sine            0.39 V at (√5 - 1)/16 of the sample rate                    68
+dark            -0.395 V                                                    8
+two_level       random pixels at ±0.14 to 0.18 V                            32
+patch           a full-scale ramp of 3696 pixels and a flat patch of 400    32
+                pixels 4 raw units below stage 1's threshold
+scene_*         the synthesised scenes, frame after frame                   32
+one_sided       input above stage 1's threshold, then uniform               4 + 16
+reset           reset half way through a block, exact gaps loaded, uniform  64
+==============  ==========================================================  ======
 
-=============  =====  ========  ========  ===========  ==============
-Case           Stage  Gap       Exact     Error (raw)  Boundary error
-=============  =====  ========  ========  ===========  ==============
-G = 1.775      1      357.281   358.090   -0.808       -0.094
-G = 1.775      2      168.906   169.290   -0.384       -0.053
-G = 1.775      3      78.938    79.149    -0.212       -0.093
-G = 1.775      4      36.359    36.478    -0.119       -0.119
-G = 1.785      1      350.094   350.108   -0.014       +0.031
-G = 1.785      2      165.203   165.304   -0.101       -0.157
-G = 1.785      3      77.234    77.190    +0.044       +0.033
-G = 1.785      4      35.547    35.535    +0.012       +0.012
-=============  =====  ========  ========  ===========  ==============
+Each estimated stage is judged by its boundary error, the step left at its
+own boundary after correction with every gap as estimated, which is its gap
+error less the errors of the later estimated gaps whose decisions differ
+across that boundary. The limit is ±0.2 raw unit. Every gap must also stay
+within 2 raw units of the exact gap, which catches a runaway. The uniform and
+sine cases require the boundary error and that every origin of every stage
+was accepted at least once. The dark, two-level, patch and scene cases
+require for each stage either the boundary error or that the stage accepted
+no block in the case. The one-sided case requires that stage 1 held its
+one-sided block and then accepted again, and the reset case that no output is
+unknown after the reset, that the design gaps came back, and that the
+estimator resumed within the runaway window.
 
-Every boundary error is within 0.2 raw unit. At G = 1.775 the errors against
-the exact gaps of stages 1 to 3 exceed 0.2 raw unit, and these three checks
-are listed misses. The other cases:
+The scenes are made by ``tests/cases/make_scenes.py`` (fixed seed) as plain
+16-bit PGM files of 128 by 96 pixels: a smooth gradient, a 1/f texture,
+flat shapes with sharp edges, and a landscape with a sky gradient, textured
+ground, a building and a sun. Shot and read noise are added before the
+values are written. A pixel of level p goes in as -0.395 V + 0.79 V·p/65535.
+The converter is the shared column converter, so it reads the rows in turn,
+every pixel of a row and then the next row, in raster order. A single
+column would give it 96 pixels a frame, and a 4096-sample block would then
+repeat the same column many times over.
 
-==============================================  ===================================  ======
-Case                                            Result                               Check
-==============================================  ===================================  ======
-dark frame, -0.395 V for 4 blocks               every block held in every stage      pass
-two-level scene, ±0.14 to 0.18 V, 40 blocks     g1, g3, g4 held; g2 moved -0.86 raw  miss
-one block above stage 1's threshold, 4 ramps    held, then 4 estimates within 2 raw  pass
-reset half way through a block                  design gaps, no unknown output,      pass
-                                                12 good estimates after reloading
-flat patch of 400 pixels, 40 blocks             g1 moved +0.004 raw (1 LSB = 1.37)   pass
-same without the halves check                   g1 moved +0.41 raw (informative)     \-
-d_cosim smoke deck                              303 samples, no mismatch             pass
-reset test                                      0 unknown outputs                    pass
-==============================================  ===================================  ======
+Results of ``benches/logic.sh`` on the real-number model with ideal stages
+(boundary errors in raw units, stages 1 to 4, and the blocks each stage
+accepted in the case):
 
-The two-level scene spans stage 2's boundary, and both input levels fold onto
-its two edges. The density within about 2 raw units of each edge is doubled,
-so every block estimate of g2 is about 3 raw units low and passes every check.
-The settled window lets some through, so g2 drifts. A fix needs a test of the
-density across the edge bin, and with s = 4 the half bins are too narrow for
-one against the uneven levels.
+==============  =====  ===============================  =============  ======
+Case            G      Boundary error g1 .. g4          Accepted       Check
+==============  =====  ===============================  =============  ======
+uniform         1.775  -0.016 -0.037 +0.001 +0.053      59 61 60 61    pass
+sine            1.775  +0.031 -0.037 +0.001 +0.037      17 16 16 16    pass
+patch           1.775  +0.031 -0.100 +0.001 +0.037      0 7 7 0        pass
+scene_gradient  1.775  -0.016 -0.193 +0.017 -0.010      6 4 8 7        pass
+scene_texture   1.775  +0.047 -0.115 +0.001 -0.010      6 3 6 7        pass
+scene_edges     1.775  +0.062 -0.100 +0.064 -0.010      0 0 1 0        pass
+scene_landscape 1.775  -0.000 -0.240 +0.079 +0.006      0 3 1 3        miss
+uniform         1.780  +0.111 -0.097 +0.020 +0.006      60 61 61 61    pass
+sine            1.780  +0.064 -0.097 +0.035 +0.006      17 16 16 16    pass
+patch           1.780  +0.064 -0.066 +0.035 +0.006      0 7 7 0        pass
+scene_gradient  1.780  +0.111 -0.082 +0.035 -0.010      6 6 7 6        pass
+scene_texture   1.780  +0.080 -0.035 +0.004 -0.010      6 3 7 5        pass
+scene_edges     1.780  +0.095 -0.019 +0.051 -0.010      0 0 1 0        pass
+scene_landscape 1.780  +0.064 -0.097 +0.035 -0.026      0 3 2 4        pass
+uniform         1.785  -0.032 -0.095 +0.001 -0.004      60 61 58 61    pass
+sine            1.785  +0.031 -0.032 +0.017 -0.019      16 16 16 16    pass
+patch           1.785  +0.031 -0.110 +0.017 -0.019      0 8 7 0        pass
+scene_gradient  1.785  -0.063 -0.142 +0.033 -0.019      5 6 8 7        pass
+scene_texture   1.785  +0.015 -0.063 -0.077 +0.028      7 3 7 6        pass
+scene_edges     1.785  +0.031 -0.048 -0.014 +0.028      0 0 1 0        pass
+scene_landscape 1.785  -0.001 -0.173 +0.017 -0.019      0 5 2 4        pass
+==============  =====  ===============================  =============  ======
+
+The dark and two-level cases held every block of every stage at all three
+gains. The one-sided case held stage 1's one-sided block and left stage 1
+within 0.05 raw unit at its boundary, and after the reset every gap was
+within 0.26 raw unit of exact. The smoke deck wrote 303 samples without a
+mismatch and the reset test found no unknown output. The bench took 69 CPU
+seconds on one core, 29 of them to build the Verilator model.
+
+The one listed miss is stage 2 on the landscape at G = 1.775. A natural
+scene's density slopes across the 8 raw units that the edges use, and within
+one block the shape checks do not tell such a slope from count noise. Stage 2
+starts 0.04 raw unit low after the uniform input, the gradient scene takes it
+to -0.19 and the landscape to -0.24 in three accepted blocks. Its boundaries
+sit at light levels 71 and 184 of 255, which the landscape's ground and sky
+both cross. Stage 2 is the weakest stage, since its own error on the uniform
+input is already near -0.1 raw unit at the two higher gains.
 
 Measurement code
 ----------------
@@ -317,15 +459,16 @@ Commands
 From the repository::
 
     benches/logic.sh                  # failures, unknown_outputs
-    python3 -m pytest -q tests
     SIGNOFF_DIR=/tmp/run_x benches/logic.sh   # keeps the logs in /tmp/run_x
+    make synth                        # flops and cells, fails over budget
+    python3 tests/cases/make_scenes.py        # rewrites the scenes
+    python3 -m pytest -q tests
 
-One bench case alone (names: converge_1775, converge_1785, dark, two_level,
-one_sided, reset, patch)::
+One gain and some cases alone (names: sine, dark, two_level, patch, the
+scene names, one_sided, reset; the convergence from reset always runs, and
+``+rotations=N`` sets its length in turns of 64 blocks)::
 
-    iverilog -g2012 -o logic_tb.vvp -s logic_tb tests/sv/logic_tb.sv model/pipe_model.sv \
+    verilator --binary --timing -O2 -Wno-fatal -Wno-lint -Wno-style --top-module logic_tb \
+        -Mdir build/logic_tb tests/sv/logic_tb.sv model/pipe_model.sv \
         rtl/pipe_align.sv rtl/gap_correct.sv rtl/gap_estimator.sv rtl/pipe_digital.sv
-    vvp -n logic_tb.vvp +case=dark
-
-Icarus prints a "constant selects in always_* processes" note for the
-estimator while compiling. It only widens a sensitivity list.
+    build/logic_tb/Vlogic_tb +gain=1.780 +case=sine,dark
