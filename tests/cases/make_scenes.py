@@ -42,7 +42,7 @@ def texture(rng, finest=2, coarsest=32):
 
 def sensor(rng, light):
     """Shot and read noise on a light level of 0 to 255, as 16-bit values."""
-    noisy = light + rng.normal(0.0, 1.0, light.shape) * np.sqrt(0.5 + light / 64)
+    noisy = light + rng.normal(0.0, 1.0, light.shape) * np.sqrt(0.5 + np.maximum(light, 0.0) / 64)
     return np.clip(np.rint(noisy * 257), 0, 65535).astype(int)
 
 
