@@ -92,6 +92,13 @@ kept as an offset within the sub-bin. When the extreme moves inward by one
 to three sub-bins the counts move outward with it, and a larger move
 restarts the side.
 
+The split by the decision ahead is what catches a two-level scene at stage
+2, where each input level folds onto one edge and stops within a raw unit or
+two of it. For stages 3 and 4 only the decision of the stage just ahead
+splits the counts. A split by every combination of the decisions ahead would
+take 512 counter flops for stage 4 instead of 128, which the logic's budget
+does not hold.
+
 Sub-bins 1 and 2 form the outer bin. Below the gap they hold c1 + c2 samples
 and span from the lowest level of sub-bin 2 to the lowest level of sub-bin 0,
 so the density per raw unit is known. The partly covered sub-bin 0 then ends
