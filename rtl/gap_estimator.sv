@@ -14,6 +14,7 @@ module gap_estimator #(
     parameter int S_LOG2     = 8,
     parameter int K_LOG2     = 4,
     parameter int BLOCK_LOG2 = 12,
+    parameter int FIRST_LOG2 = 2,
     parameter int COUNT_W    = 8,
     parameter int MIN_COUNT  = 12,
     parameter int FLUSH      = 4,
@@ -127,7 +128,12 @@ module gap_estimator #(
     } state_t;
 
     state_t                  state;
-    logic [BLOCK_LOG2-1:0]   block_count;
+    logic [BLOCK_LOG2+FIRST_LOG2-1:0] block_count;
+    logic                    block_done;
+
+    // stage 1 sees the fewest samples in its edge bins (a quarter of stage
+    // 4's on a full-scale input), so its blocks are 2^FIRST_LOG2 times longer
+    assign block_done = &block_count[BLOCK_LOG2-1:0] && (stage_index != 0 || &block_count);
     logic [$clog2(RING)-1:0] step;
 
     // sample accumulation, one side a sample
@@ -386,7 +392,7 @@ module gap_estimator #(
                         block_count <= '0;
                     end else if (sample_valid) begin
                         block_count <= block_count + 1'b1;
-                        if (&block_count) begin
+                        if (block_done) begin
                             check_step <= '0;
                             shape_ok   <= counts_ok;
                             state      <= CHECKING;
