@@ -49,7 +49,7 @@ module gap_estimator #(
     localparam int EST_W      = SUB_W + S_LOG2 + 2;
     localparam int STORE_W    = 6;
     localparam int STORE_SHIFT = 4;
-    localparam int ENTRY_W    = STORE_W + 8;
+    localparam int ENTRY_W    = STORE_W;
     localparam logic [STORE_W-1:0] EMPTY = {1'b1, {(STORE_W-1){1'b0}}};
     localparam logic [COUNT_W-1:0] FULL = '1;
 
@@ -87,6 +87,15 @@ module gap_estimator #(
         return counts_t'(1) << (index * COUNT_W);
     endfunction
 
+    // each counter steps on its own and stops at full scale
+    function automatic counts_t bump(counts_t counts, logic [2:0] index);
+        counts_t next = counts;
+        for (int field = 0; field < 8; field++)
+            if (field == index && count_of(counts, 3'(field)) != FULL)
+                next[field * COUNT_W +: COUNT_W] = count_of(counts, 3'(field)) + 1'b1;
+        return next;
+    endfunction
+
     function automatic logic [HALF_LOG2-1:0] lowest_of(lowest_t lowest, logic [1:0] index);
         return lowest[index * HALF_LOG2 +: HALF_LOG2];
     endfunction
@@ -112,8 +121,7 @@ module gap_estimator #(
             lowest[HALF_LOG2-1:0] = offset;
             next.lowest  = lowest;
         end else if (inward >= -3) begin
-            if (count_of(side.counts, {index, branch_bit}) != FULL)
-                next.counts = side.counts + single({index, branch_bit});
+            next.counts = bump(side.counts, {index, branch_bit});
             if (offset < lowest_of(side.lowest, index)) begin
                 lowest = side.lowest;
                 lowest[index * HALF_LOG2 +: HALF_LOG2] = offset;
@@ -177,71 +185,69 @@ module gap_estimator #(
                     && above_total[1] + above_total[2] >= MIN_COUNT && above_total[2] + above_total[3] >= MIN_COUNT
                     && !saturated(below.counts) && !saturated(above.counts);
 
-    // ring of per-origin entries: the estimate in quarter raw units from the
-    // design gap, and four learnt fractions, indexed {side, pair}, of the
-    // inner sub-bin of pairs (1, 2) and (2, 3). Fraction code q stands for
-    // (3 + 2q)/12. The head is the entry of the current stage and origin.
+    // ring of per-origin estimates in quarter raw units from the design gap;
+    // the head is the entry of the current stage and origin
     logic [ENTRY_W-1:0] ring [RING];
     logic [ENTRY_W-1:0] head;
-    logic               learnt;
+    logic               holds;
 
-    assign head   = ring[0];
-    assign learnt = head[ENTRY_W-1 -: STORE_W] != EMPTY;
+    assign head  = ring[0];
+    assign holds = head != EMPTY;
 
     // shape of one branch on one side: the extreme's sub-bin, which is
-    // partly covered, may not outgrow its neighbours, and the pairs (1, 2)
-    // and (2, 3) split as this origin has learnt, within count noise
-    function automatic logic [4:0] root(logic [COUNT_W:0] value);
-        logic [4:0] result = '0;
-        for (int b = 4; b >= 0; b--)
-            if ((10'(result | (5'd1 << b)) * (result | (5'd1 << b))) <= value) result = result | (5'd1 << b);
-        return result;
-    endfunction
-
-    logic [2:0]                check_step;
-    logic                      check_side, check_branch, check_pair;
+    // partly covered, may not outgrow its neighbours, and sub-bins 1 and 2
+    // share their samples as their spans from level to level do, within
+    // about three standard deviations of the counts. The square root of the
+    // pair's count n is taken as (n + 64)/16, its tangent at 64, which lies
+    // above the root and is within a third of it from 16 to 256 samples.
+    logic [1:0]                check_step;
+    logic                      check_side, check_branch;
     side_t                     checked;
     logic [3:0][COUNT_W-1:0]   sub_count;
-    logic [COUNT_W-1:0]        inner_count, outer_count;
     logic [COUNT_W:0]          pair_count;
-    logic [1:0]                fraction;
-    logic signed [COUNT_W+5:0] deviation;
-    logic [COUNT_W+5:0]        deviation_size, allowance;
-    logic [COUNT_W:0]          halves_difference;
+    logic [HALF_LOG2:0]        inner_span, outer_span;
+    logic [HALF_LOG2+1:0]      pair_span;
+    localparam int DEVIATION_W = COUNT_W + HALF_LOG2 + 5;
+
+    logic [DEVIATION_W-1:0]    inner_share, pair_share, deviation_size, allowance;
+    logic [COUNT_W-3:0]        root_bound;
     logic                      branch_ok;
 
-    assign check_side   = check_step[2];
-    assign check_branch = check_step[1];
-    assign check_pair   = check_step[0];
+    assign check_side   = check_step[1];
+    assign check_branch = check_step[0];
     assign checked      = check_side ? above : below;
 
     for (genvar sub_bin = 0; sub_bin < 4; sub_bin++) begin : checked_counts
         assign sub_count[sub_bin] = count_of(checked.counts, {2'(sub_bin), check_branch});
     end
 
-    assign fraction    = head[{check_side, check_pair} * 2 +: 2];
-    assign inner_count = check_pair ? sub_count[2] : sub_count[1];
-    assign outer_count = check_pair ? sub_count[3] : sub_count[2];
-    assign pair_count  = inner_count + outer_count;
+    // below the gap sub-bin j reaches up to the lowest level of sub-bin j-1,
+    // above it up to the lowest level of sub-bin j+1
+    assign inner_span = check_side
+        ? (HALF_LOG2+1)'(1 << HALF_LOG2) + lowest_of(above.lowest, 2) - lowest_of(above.lowest, 1)
+        : (HALF_LOG2+1)'(1 << HALF_LOG2) + lowest_of(below.lowest, 0) - lowest_of(below.lowest, 1);
+    assign outer_span = check_side
+        ? (HALF_LOG2+1)'(1 << HALF_LOG2) + lowest_of(above.lowest, 3) - lowest_of(above.lowest, 2)
+        : (HALF_LOG2+1)'(1 << HALF_LOG2) + lowest_of(below.lowest, 1) - lowest_of(below.lowest, 2);
+    assign pair_span  = inner_span + outer_span;
+    assign pair_count = sub_count[1] + sub_count[2];
 
-    // 12 times the inner count against (3 + 2q) times the pair, within twice
-    // the count noise plus the fraction's rounding
-    assign deviation      = $signed((COUNT_W+6)'(inner_count) * 12) - $signed((COUNT_W+6)'(3 + 2 * fraction) * pair_count);
-    assign deviation_size = deviation < 0 ? -deviation : deviation;
-    assign allowance      = (COUNT_W+6)'(root(pair_count)) * 24 + pair_count + 24;
-    assign halves_difference = inner_count > outer_count ? inner_count - outer_count : outer_count - inner_count;
+    assign inner_share    = DEVIATION_W'(sub_count[1]) * DEVIATION_W'(pair_span);
+    assign pair_share     = DEVIATION_W'(pair_count) * DEVIATION_W'(inner_span);
+    assign deviation_size = inner_share > pair_share ? inner_share - pair_share : pair_share - inner_share;
+    assign root_bound     = (pair_count + 64) >> 4;
+    assign allowance      = (DEVIATION_W'(root_bound) + (root_bound >> 1) + 2) * DEVIATION_W'(pair_span);
 
     assign branch_ok = sub_count[0] <= (COUNT_W+1)'({sub_count[1], 1'b0}) + 4
                     && sub_count[0] + sub_count[1] <= ((sub_count[2] + sub_count[3]) << 1) + 4
-                    && (learnt ? deviation_size <= allowance
-                               : {halves_difference, 1'b0} <= pair_count + 8);
+                    && deviation_size <= allowance;
 
     // serial divider, one quotient bit a cycle
     logic [DIVIDEND_W-1:0] dividend, quotient;
     logic [TOTAL_W-1:0]    divisor;
     logic [TOTAL_W:0]      remainder, partial;
     logic [$clog2(DIVIDEND_W+1)-1:0] divide_count;
-    logic [2:0]            operation;
+    logic                  operation;
     logic                  fits;
 
     assign partial = {remainder[TOTAL_W-1:0], dividend[DIVIDEND_W-1]};
@@ -267,28 +273,18 @@ module gap_estimator #(
     assign below_span = (HALF_LOG2+2)'(2 << HALF_LOG2) + lowest_of(below.lowest, 0) - lowest_of(below.lowest, 2);
     assign above_span = (HALF_LOG2+2)'(2 << HALF_LOG2) + lowest_of(above.lowest, 3) - lowest_of(above.lowest, 1);
 
-    // operands of the next division: 0 and 1 the edges below and above, 2 to
-    // 5 the fractions of pairs (1, 2) and (2, 3) below, then above
-    logic [2:0]              next_operation;
-    logic                    next_above, next_outer_pair;
+    // operands of the next division: 0 the edge below, 1 the edge above
+    logic                    next_above;
     logic [3:0][TOTAL_W-1:0] next_totals;
-    logic [TOTAL_W-1:0]      next_inner;
     logic [DIVIDEND_W-1:0]   next_top;
     logic [TOTAL_W-1:0]      next_bottom;
 
-    assign next_operation  = state == CHECKING ? 3'd0 : operation + 1'b1;
-    assign next_above      = next_operation == 3'd1 || next_operation >= 3'd4;
-    assign next_outer_pair = next_operation == 3'd3 || next_operation == 3'd5;
-    assign next_totals     = next_above ? above_total : below_total;
-    assign next_inner      = next_outer_pair ? next_totals[2] : next_totals[1];
-
-    assign next_top    = next_operation < 3'd2 ? DIVIDEND_W'(next_totals[0]) * (next_above ? above_span : below_span)
-                                               : DIVIDEND_W'(next_inner) * 6;
-    assign next_bottom = next_operation < 3'd2 ? next_totals[1] + next_totals[2]
-                                               : next_inner + (next_outer_pair ? next_totals[3] : next_totals[2]);
+    assign next_above  = state != CHECKING;
+    assign next_totals = next_above ? above_total : below_total;
+    assign next_top    = DIVIDEND_W'(next_totals[0]) * (next_above ? above_span : below_span);
+    assign next_bottom = next_totals[1] + next_totals[2];
 
     logic [EDGES_W-1:0]      edge_sum;
-    logic [3:0][1:0]         new_fractions;
     logic                    shape_ok;
     logic signed [EST_W-1:0] estimate, from_gap, from_design, referral;
     logic signed [EST_W-1:0] nominal, current;
@@ -326,11 +322,6 @@ module gap_estimator #(
                           - $signed({{(EST_W-GAP_W){1'b0}}, DESIGN_GAPS[(k - 1) * GAP_W +: GAP_W]});
     end
 
-    // q = floor(6 c/n) - 1, limited to 0..3
-    function automatic logic [1:0] fraction_code(logic [DIVIDEND_W-1:0] value);
-        return value == 0 ? 2'd0 : value > 4 ? 2'd3 : 2'(value - 1);
-    endfunction
-
     // mean over the origins of the stage that hold an estimate
     logic signed [STORE_W+K_LOG2:0] sum;
     logic [K_LOG2:0]                holding;
@@ -339,7 +330,7 @@ module gap_estimator #(
     logic signed [GAP_W:0]          mean_offset;
     logic signed [EST_W-1:0]        published;
 
-    assign head_estimate = $signed(head[ENTRY_W-1 -: STORE_W]);
+    assign head_estimate = $signed(head);
     assign sum_size      = sum < 0 ? -sum : sum;
     assign mean_offset   = sum < 0 ? -$signed({1'b0, quotient[GAP_W-1:0]}) : $signed({1'b0, quotient[GAP_W-1:0]});
     assign published     = nominal + mean_offset + referral;
@@ -361,7 +352,6 @@ module gap_estimator #(
             holding     <= '0;
             settled     <= '0;
             edge_sum    <= '0;
-            new_fractions <= '0;
             start_divide('0, '0);
             for (int k = 1; k <= 4; k++) gaps[k] <= DESIGN_GAPS[(k - 1) * GAP_W +: GAP_W];
         end else begin
@@ -413,9 +403,8 @@ module gap_estimator #(
 
                 DIVIDING: if (divide_count == DIVIDEND_W) begin
                     operation <= operation + 1'b1;
-                    if (operation < 2) edge_sum <= edge_sum + EDGES_W'(quotient);
-                    else               new_fractions[operation - 2] <= fraction_code(quotient);
-                    if (operation == 3'd5) state <= DECIDING;
+                    edge_sum  <= edge_sum + EDGES_W'(quotient);
+                    if (operation == 1'b1) state <= DECIDING;
                     else                   start_divide(next_top, next_bottom);
                 end
 
@@ -432,7 +421,7 @@ module gap_estimator #(
                 end
 
                 ROTATING: begin
-                    if (step[1:0] == 0 && learnt) begin
+                    if (step[1:0] == 0 && holds) begin
                         sum     <= sum + head_estimate;
                         holding <= holding + 1'b1;
                     end
@@ -460,16 +449,15 @@ module gap_estimator #(
     end
 
     // the ring shifts once a step while rotating and once more to advance
-    // to the next block's entry; a reset or load empties the estimates and
-    // leaves the fractions, which count only beside an estimate
+    // to the next block's entry; a reset or load empties it
     always_ff @(posedge clk) begin
         if (rst || load) begin
-            for (int entry = 0; entry < RING; entry++) ring[entry][ENTRY_W-1 -: STORE_W] <= EMPTY;
+            for (int entry = 0; entry < RING; entry++) ring[entry] <= EMPTY;
         end else if (state == ROTATING || (state == PUBLISHING && divide_count == DIVIDEND_W)) begin
             for (int entry = 0; entry < RING - 1; entry++) ring[entry] <= ring[entry + 1];
             ring[RING - 1] <= ring[0];
         end else if (state == DECIDING && run && shape_ok && in_window) begin
-            ring[0] <= {stored[STORE_W-1:0], new_fractions};
+            ring[0] <= stored[STORE_W-1:0];
         end
     end
 endmodule
