@@ -72,11 +72,13 @@ Stage    Decides at          Captured on  Delay after capture
 Gap estimator
 -------------
 
-The estimator works on blocks of 4096 samples and serves one stage a block,
-in the order 4, 3, 2, 1. A stage is therefore read on a backend whose later
-gaps were published just before its block started, and no gap changes while
-a block is counted. The correction hands it x_k = D_k·2^(10-k) + y_(k+1) of
-the stage it serves.
+The estimator serves one stage a block, in the order 4, 3, 2, 1. A stage is
+therefore read on a backend whose later gaps were published just before its
+block started, and no gap changes while a block is counted. A block holds
+4096 samples for stages 2 to 4 and 16384 for stage 1, whose edge bins get a
+quarter of the samples that stage 4's get on a full-scale input. The
+correction hands the estimator x_k = D_k·2^(10-k) + y_(k+1) of the stage it
+serves.
 
 Counting
 ~~~~~~~~
@@ -125,46 +127,38 @@ the stage keeps what it has:
   and no counter saturated,
 * for each side and each decision ahead, c0 ≤ 2·c1 + 4 and
   c0 + c1 ≤ 2·(c2 + c3) + 4, because sub-bin 0 is only partly covered,
-* for each side and each decision ahead, the inner sub-bin of the pairs
-  (1, 2) and (2, 3) takes the fraction that this origin has learnt, within
-  |12·c_inner - (3 + 2q)·n| ≤ 24·√n + n + 24 for a pair of n samples, which
-  is about three standard deviations of the counts and of the learnt value
-  plus the rounding of q; before the origin has learnt, the check is
-  |c_inner - c_outer| ≤ n/2 + 4,
+* for each side and each decision ahead, sub-bins 1 and 2 share their n
+  samples as their spans w1 and w2 from level to level do:
+  |c1·(w1 + w2) - n·w1| ≤ (1.5·r + 2)·(w1 + w2), with r = (n + 64)/16 for
+  the square root of n, which is about three standard deviations,
 * the estimate lies within 8, 4, 3 and 2 raw units of the published gap for
   stages 1 to 4, and within 7.75 raw units of the design gap once the later
   gaps' share (below) is taken out.
 
-The fraction check matters because the sub-bins cover unequal input widths
-on the uneven backend, so halves judged against equality reject a uniform
-input. At one origin of stage 4 at G = 1.780, two neighbouring sub-bins held
-243 and 111 samples of a uniform block. The learnt fractions are
-those of the origin's last accepted block, in steps of 1/6 from 1/4 to 3/4.
+The halves are judged against their spans, never against equality, because
+the sub-bins cover unequal input widths on the uneven backend. At one origin
+of stage 4 at G = 1.780, two neighbouring sub-bins held 243 and 111 samples
+of a uniform block. The plan has each origin learn the ratio on its accepted
+blocks. We built that first, but a learnt ratio goes stale as soon as a later
+gap moves, because the levels then cross the sub-bin edges (see the note on
+the learnt ratio). The spans are measured in the same block from the lowest
+levels that the edges need anyway, and they cost no memory.
 
 Memory and publication
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Each origin of each stage keeps its last accepted block in a shift ring of
-64 entries (16 origins, 4 stages). Its head is the entry of the block being
-counted.
-
-============  =====  ========================================================
-Field         Bits   Meaning
-============  =====  ========================================================
-estimate      6      offset from the design gap in quarter raw units, with
-                     the later gaps' share taken out; -32 marks an origin
-                     that holds none
-fractions     4 x 2  learnt code q of pairs (1, 2) and (2, 3), below and
-                     above the gap; the inner sub-bin's share is (3 + 2q)/12
-============  =====  ========================================================
+Each origin of each stage keeps the estimate of its last accepted block in
+a shift ring of 64 entries (16 origins, 4 stages). An entry is the offset
+from the design gap in quarter raw units with the later gaps' share taken
+out, in 6 bits, and -32 marks an origin that holds none. The head of the ring
+is the entry of the block being counted.
 
 At every block end the ring turns once around, 64 steps, and sums the
 stage's entries that hold an estimate. The published gap is the design gap
 plus their mean plus the later gaps' share, and then the ring steps once more
-to the next block's entry. A block of a stage takes the 4096 samples and
-about 210 cycles for the checks, six serial divisions, the turn and the mean,
-so 64 blocks visit every origin of every stage once in about 276,000 cycles
-(13.8 ms at 20 MHz).
+to the next block's entry. A block takes its samples and 131 cycles for the
+checks, two serial divisions, the turn and the mean, so every origin of
+every stage is visited once in about 467,000 cycles (23.4 ms at 20 MHz).
 
 A later gap's error moves both edges of a stage's gap. The edge below the gap
 is read with D = 1 in the next three stages and the edge above with D = 0, so
@@ -203,12 +197,12 @@ returns. In load mode each strobe of ``gap_write`` writes ``gap_data`` into
 the addressed stage. A write to any of stages 1 to 4 also empties the ring,
 so a written gap is published unchanged until its stage accepts a block,
 which then stands alone in the mean. A reset empties the ring as well and
-loads the design gaps. Every register but the ring's learnt fractions has a
-synchronous reset, and the fractions are read only beside an estimate. The
+loads the design gaps. Every register has a synchronous reset, and the
 reset test finds no unknown output after a reset.
 
 The parameters are ``BLOCK_LOG2`` (12), ``S_LOG2`` (8, so s = 4 raw units at
-6 fractional bits) and ``K_LOG2`` (4).
+6 fractional bits) and ``K_LOG2`` (4). The estimator's ``FIRST_LOG2`` (2)
+makes stage 1's blocks four times as long.
 
 =====================  =============================================================
 Module                 Ports beyond clk and rst
@@ -234,18 +228,20 @@ in ``build/synth``. On the logic as committed it printed:
 =======================  ======
 Figure                   Count
 =======================  ======
-flops                    1,462
-cells                    14,231
+flops                    939
+cells                    14,093
 =======================  ======
 
-Of the flops, 896 are the ring, 206 the counts, extremes and lowest levels of
-the two sides, 109 the gaps and about 250 the capture, the code path, the
-divider and the block sequence. The four estimators of the first cut had
-4,392 flops and 47,283 cells, most of them in their 32-entry histories.
-Sharing one datapath among the four stages and keeping per origin only a
-6-bit estimate and four 2-bit fractions is what brought the logic within
-its budget. The correction alone maps to about 3,100 cells, because the flow
-builds its adders as Kogge-Stone carry trees.
+Of the flops, 384 are the ring, 206 the counts, extremes and lowest levels of
+the two sides, 109 the gaps and 240 the capture, the code path, the divider
+and the block sequence. The four estimators of the first cut had 4,392 flops
+and 47,283 cells, most of them in their 32-entry histories. Sharing one
+datapath among the four stages and keeping a 6-bit estimate per origin is
+what brought the logic within its budget. Cells are the tighter limit. The
+estimator maps to about 10,900 cells, the correction to about 3,100 and the
+code division to about 3,000, because the flow builds every adder as a
+Kogge-Stone carry tree, and ABC's result moves by several hundred cells with
+small changes of the source.
 
 Link into ngspice (d_cosim)
 ---------------------------
@@ -332,9 +328,9 @@ Logic bench
 every stage, runs the reset test ``tests/sv/reset_tb.sv`` in Icarus, which
 keeps unknown values, and runs the d_cosim smoke deck. It prints one result
 line a case, the cases that missed, ``failures = N`` and
-``unknown_outputs = N``. A failed smoke comparison adds one failure. Icarus
-took 135 s for the convergence case alone, where Verilator takes 6 s, so the
-cases run in Verilator.
+``unknown_outputs = N``. A failed smoke comparison adds one failure. The
+cases run in Verilator, because an earlier convergence case of about a
+million cycles took 135 s in Icarus against 6 s in Verilator.
 
 The model stages are flip-around stages with C1:C2 = 11:14 and a loop factor
 F that gives the stated gain, so the exact gaps differ from the design gaps by
@@ -342,19 +338,23 @@ up to 5 raw units. Stages 5 to 9 are loaded with their exact gaps. Each gain
 runs the cases below in this order on one logic, as a camera would see one
 scene after another, so the first block of a case starts in the previous one.
 
+The lengths below are in units of 4096 samples. A turn of every origin of
+every stage takes 112 of them.
+
 ==============  ==========================================================  ======
-Case            Input                                                       Blocks
+Case            Input                                                       Length
 ==============  ==========================================================  ======
-uniform         from reset; uniform over the full scale, as a golden-       256
+uniform         from reset; uniform over the full scale, as a golden-       448
                 ratio sequence
-sine            0.39 V at (√5 - 1)/16 of the sample rate                    68
+sine            0.39 V at (3 - √5)/2 of the sample rate (7.64 MHz)          224
+random          uniform over the full scale, random                         224
 dark            -0.395 V                                                    8
 two_level       random pixels at ±0.14 to 0.18 V                            32
 patch           a full-scale ramp of 3696 pixels and a flat patch of 400    32
                 pixels 4 raw units below stage 1's threshold
 scene_*         the synthesised scenes, frame after frame                   32
-one_sided       input above stage 1's threshold, then uniform               4 + 16
-reset           reset half way through a block, exact gaps loaded, uniform  64
+one_sided       input above stage 1's threshold, then uniform               12 + 28
+reset           reset half way through a block, exact gaps loaded, uniform  112
 ==============  ==========================================================  ======
 
 Each estimated stage is judged by its boundary error, the step left at its
@@ -363,9 +363,11 @@ error less the errors of the later estimated gaps whose decisions differ
 across that boundary. The limit is ±0.2 raw unit. Every gap must also stay
 within 2 raw units of the exact gap, which catches a runaway. The uniform and
 sine cases require the boundary error and that every origin of every stage
-was accepted at least once. The dark, two-level, patch and scene cases
-require for each stage either the boundary error or that the stage accepted
-no block in the case. The one-sided case requires that stage 1 held its
+was accepted at least once, and the random case the boundary error. The
+random input has the count noise that the other two lack, so it shows what a
+block of a real scene leaves in each estimate. The dark, two-level, patch
+and scene cases require for each stage either the boundary error or that the
+stage accepted no block in the case. The one-sided case requires that stage 1 held its
 one-sided block and then accepted again, and the reset case that no output is
 unknown after the reset, that the design gaps came back, and that the
 estimator resumed within the runaway window.
@@ -384,47 +386,49 @@ Results of ``benches/logic.sh`` on the real-number model with ideal stages
 (boundary errors in raw units, stages 1 to 4, and the blocks each stage
 accepted in the case):
 
-==============  =====  ===============================  =============  ======
-Case            G      Boundary error g1 .. g4          Accepted       Check
-==============  =====  ===============================  =============  ======
-uniform         1.775  -0.016 -0.037 +0.001 +0.053      59 61 60 61    pass
-sine            1.775  +0.031 -0.037 +0.001 +0.037      17 16 16 16    pass
-patch           1.775  +0.031 -0.100 +0.001 +0.037      0 7 7 0        pass
-scene_gradient  1.775  -0.016 -0.193 +0.017 -0.010      6 4 8 7        pass
-scene_texture   1.775  +0.047 -0.115 +0.001 -0.010      6 3 6 7        pass
-scene_edges     1.775  +0.062 -0.100 +0.064 -0.010      0 0 1 0        pass
-scene_landscape 1.775  -0.000 -0.240 +0.079 +0.006      0 3 1 3        miss
-uniform         1.780  +0.111 -0.097 +0.020 +0.006      60 61 61 61    pass
-sine            1.780  +0.064 -0.097 +0.035 +0.006      17 16 16 16    pass
-patch           1.780  +0.064 -0.066 +0.035 +0.006      0 7 7 0        pass
-scene_gradient  1.780  +0.111 -0.082 +0.035 -0.010      6 6 7 6        pass
-scene_texture   1.780  +0.080 -0.035 +0.004 -0.010      6 3 7 5        pass
-scene_edges     1.780  +0.095 -0.019 +0.051 -0.010      0 0 1 0        pass
-scene_landscape 1.780  +0.064 -0.097 +0.035 -0.026      0 3 2 4        pass
-uniform         1.785  -0.032 -0.095 +0.001 -0.004      60 61 58 61    pass
-sine            1.785  +0.031 -0.032 +0.017 -0.019      16 16 16 16    pass
-patch           1.785  +0.031 -0.110 +0.017 -0.019      0 8 7 0        pass
-scene_gradient  1.785  -0.063 -0.142 +0.033 -0.019      5 6 8 7        pass
-scene_texture   1.785  +0.015 -0.063 -0.077 +0.028      7 3 7 6        pass
-scene_edges     1.785  +0.031 -0.048 -0.014 +0.028      0 0 1 0        pass
-scene_landscape 1.785  -0.001 -0.173 +0.017 -0.019      0 5 2 4        pass
-==============  =====  ===============================  =============  ======
+===============  =====  ===============================  =============  ======
+Case             G      Boundary error g1 .. g4          Accepted       Check
+===============  =====  ===============================  =============  ======
+uniform          1.775  +0.016 -0.022 +0.032 +0.037      62 63 63 63    pass
+sine             1.775  +0.062 -0.037 +0.032 +0.006      32 31 31 32    pass
+random           1.775  +0.047 -0.037 +0.095 -0.072      30 31 31 30    pass
+patch            1.775  -0.047 +0.010 +0.064 -0.072      0 4 4 0        pass
+scene_gradient   1.775  -0.000 -0.147 +0.079 -0.057      2 3 5 5        pass
+scene_texture    1.775  +0.047 -0.100 +0.001 -0.057      0 3 3 2        pass
+scene_edges      1.775  -0.016 -0.100 +0.001 -0.057      0 0 0 0        pass
+scene_landscape  1.775  -0.016 -0.100 +0.001 -0.057      0 1 0 1        pass
+uniform          1.780  +0.064 -0.066 +0.035 +0.021      62 63 63 63    pass
+sine             1.780  +0.095 -0.097 +0.035 +0.052      32 31 31 32    pass
+random           1.780  +0.048 -0.113 +0.098 -0.026      31 32 32 28    pass
+patch            1.780  +0.064 -0.113 +0.067 -0.026      0 4 4 0        pass
+scene_gradient   1.780  +0.017 -0.191 +0.067 -0.010      2 2 4 5        pass
+scene_texture    1.780  +0.111 -0.066 +0.004 +0.006      0 3 3 2        pass
+scene_edges      1.780  +0.017 -0.066 +0.004 +0.006      0 0 0 0        pass
+scene_landscape  1.780  +0.017 -0.035 +0.020 -0.057      0 2 1 2        pass
+uniform          1.785  -0.016 -0.048 +0.017 -0.019      62 63 63 63    pass
+sine             1.785  -0.063 -0.048 +0.033 -0.051      32 31 31 32    pass
+random           1.785  -0.079 +0.108 +0.079 -0.035      30 28 31 30    pass
+patch            1.785  -0.016 +0.062 +0.064 -0.035      0 4 4 0        pass
+scene_gradient   1.785  -0.001 -0.157 +0.189 -0.082      1 3 4 5        pass
+scene_texture    1.785  +0.062 -0.095 +0.064 -0.066      0 3 2 2        pass
+scene_edges      1.785  -0.001 -0.095 +0.064 -0.066      0 0 0 0        pass
+scene_landscape  1.785  -0.001 -0.032 +0.048 -0.066      0 2 1 1        pass
+===============  =====  ===============================  =============  ======
 
-The dark and two-level cases held every block of every stage at all three
-gains. The one-sided case held stage 1's one-sided block and left stage 1
-within 0.05 raw unit at its boundary, and after the reset every gap was
-within 0.26 raw unit of exact. The smoke deck wrote 303 samples without a
-mismatch and the reset test found no unknown output. The bench took 69 CPU
-seconds on one core, 29 of them to build the Verilator model.
+Every origin of every stage was accepted in the uniform and sine cases at
+all three gains. The dark and two-level cases held every block, except one
+stage 1 block at the start of the dark case that began in the random input.
+After the one-sided case stage 1 was within 0.13 raw unit at its boundary,
+and after the reset every gap was within 0.41 raw unit of exact. The smoke
+deck wrote 303 samples without a mismatch and the reset test found no
+unknown output. No case missed. The bench took 89 CPU seconds on one core,
+28 of them to build the Verilator model.
 
-The one listed miss is stage 2 on the landscape at G = 1.775. A natural
-scene's density slopes across the 8 raw units that the edges use, and within
-one block the shape checks do not tell such a slope from count noise. Stage 2
-starts 0.04 raw unit low after the uniform input, the gradient scene takes it
-to -0.19 and the landscape to -0.24 in three accepted blocks. Its boundaries
-sit at light levels 71 and 184 of 255, which the landscape's ground and sky
-both cross. Stage 2 is the weakest stage, since its own error on the uniform
-input is already near -0.1 raw unit at the two higher gains.
+The margin is smallest on the gradient scene, where stage 2 reached -0.191
+at G = 1.780 and stage 3 +0.189 at G = 1.785. A natural scene's density
+slopes across the 8 raw units that the edges use, and within one block the
+shape checks do not tell a gentle slope from count noise, so each accepted
+scene block moves its origin's estimate by up to about a raw unit.
 
 Measurement code
 ----------------
@@ -471,9 +475,9 @@ From the repository::
     python3 tests/cases/make_scenes.py        # rewrites the scenes
     python3 -m pytest -q tests
 
-One gain and some cases alone (names: sine, dark, two_level, patch, the
-scene names, one_sided, reset; the convergence from reset always runs, and
-``+rotations=N`` sets its length in turns of 64 blocks)::
+One gain and some cases alone (names: sine, random, dark, two_level, patch,
+the scene names, one_sided, reset; the convergence from reset always runs,
+and ``+rotations=N`` sets its length in turns of every origin)::
 
     verilator --binary --timing -O2 -Wno-fatal -Wno-lint -Wno-style --top-module logic_tb \
         -Mdir build/logic_tb tests/sv/logic_tb.sv model/pipe_model.sv \

@@ -24,6 +24,6 @@ Fix
 The estimator keeps the lowest level seen in each half bin and measures from
 it. The outer bin's density is its count over the span from level to level,
 and the edge lies the edge bin's count divided by that density past the
-edge bin's own first level. On the same bench every stage then stays within
+edge bin's own first level. On the same bench every stage then stayed within
 0.11 raw unit on the uniform input and the sine at G = 1.775, 1.780 and
 1.785. This costs 56 flops for the lowest levels and one small multiplier.

@@ -16,7 +16,9 @@ teeth of the comb, and the shape checks rightly refused the blocks.
 Fix
 ---
 
-The sine runs at (√5 - 1)/16 of the sample rate, whose phases spread evenly,
-and the scenes are written with 16 bits, as the analog pixel levels are
-continuous. A sensor can still deliver a comb, for example a digitally
+The sine runs at (3 - √5)/2 of the sample rate, whose phases follow the
+golden-ratio sequence, the most even of all. The frequency tried next,
+(√5 - 1)/16, interleaves eight such sequences and still put 33 to 80 samples
+into half bins of stage 1 that should have held about 60 each. The scenes
+are written with 16 bits, as the analog pixel levels are continuous. A sensor can still deliver a comb, for example a digitally
 generated test pattern, and the estimator then holds its gaps.

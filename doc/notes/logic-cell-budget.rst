@@ -20,3 +20,8 @@ multiplexer feeds the divider's operands. The stage input in the correction
 sets a bit instead of adding it, since y_(k+1) stays below the stage weight.
 The register between the correction and the estimator was removed as well,
 which saves 19 flops. ``make synth`` then gave 14,231 cells and 1,462 flops.
+Later each counter got its own incrementer, where one 64-bit adder had added
+a shifted one to all eight, and the learnt ratios left the ring (see the
+note on the learnt ratio), which gave 14,093 cells and 939 flops. ABC's
+result moves by several hundred cells with small changes of the source, so
+cells are the limit to watch.
