@@ -3,10 +3,10 @@ Estimator learnt ratio goes stale
 
 With the halves of each outer bin judged against a ratio that each origin
 learnt on its last accepted block, the sine case held stage 1 at the same
-origins on every visit, and three of its 16 origins were never accepted
-(G = 1.775, logic bench, real-number model). At one origin the inner half
-held 37 of 117 samples against a learnt share of 3/4, at the next 82 of 119
-against 1/4.
+origins on every visit, and two of its 16 origins were not accepted in two
+turns (G = 1.775, logic bench, real-number model). At one origin the inner
+half held 37 of 116 samples against a learnt share of 3/4, at the next 82 of
+119 against 1/4.
 
 Cause
 -----
