@@ -199,7 +199,9 @@ module gap_estimator #(
     // share their samples as their spans from level to level do, within
     // about three standard deviations of the counts. The square root of the
     // pair's count n is taken as (n + 64)/16, its tangent at 64, which lies
-    // above the root and is within a third of it from 16 to 256 samples.
+    // above the root and is within a quarter of it from 16 to 256 samples.
+    localparam int DEVIATION_W = COUNT_W + HALF_LOG2 + 5;
+
     logic [1:0]                check_step;
     logic                      check_side, check_branch;
     side_t                     checked;
@@ -207,8 +209,6 @@ module gap_estimator #(
     logic [COUNT_W:0]          pair_count;
     logic [HALF_LOG2:0]        inner_span, outer_span;
     logic [HALF_LOG2+1:0]      pair_span;
-    localparam int DEVIATION_W = COUNT_W + HALF_LOG2 + 5;
-
     logic [DEVIATION_W-1:0]    inner_share, pair_share, deviation_size, allowance;
     logic [COUNT_W-3:0]        root_bound;
     logic                      branch_ok;
