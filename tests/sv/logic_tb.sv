@@ -420,9 +420,10 @@ module logic_tb;
                  gap_raw(1) - truth[1], boundary_error(1));
     endtask
 
+    string scene_list [$] = '{"scene_gradient", "scene_texture", "scene_edges", "scene_landscape"};
+    int    rotation, rotations = 4;
+
     initial begin
-        string scene_list [$] = '{"scene_gradient", "scene_texture", "scene_edges", "scene_landscape"};
-        int    rotation, rotations = 4;
         if (!$value$plusargs("case=%s", selected)) selected = "";
         void'($value$plusargs("rotations=%d", rotations));
         void'($value$plusargs("gain=%f", stage_gain));
