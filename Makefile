@@ -60,7 +60,7 @@ build/synth/stat.txt: $(RTL)
 	printf 'set_driving_cell sg13g2_buf_4\nset_load 6.0\n' >build/synth/abc.constr
 	yosys -q -l build/synth/yosys.log -p '$(SYNTH_SCRIPT)'
 
-test: all
+test: all synth
 	python3 -m pytest -q tests
 	signoff run signoff/adc.toml
 

@@ -160,8 +160,9 @@ the cases of a later review of the plan, which was done by reading alone.
        design gaps computed with F = 1.
      - medium
      - Boundary error within ±0.2 raw unit, a loose window on the gap,
-       G = 1.775, 1.780 and 1.785, halves counted for each decision of the
-       stages ahead, design gaps with F.
+       G = 1.775, 1.780 and 1.785, halves counted apart for each decision of
+       the stage just ahead in stages 2 to 4, design gaps with F from the
+       budgeted OTA gain.
      - Row logic_bench (``benches/logic.sh``).
    * - R3-6
      - CI took 49 minutes on block benches alone.
@@ -186,9 +187,10 @@ the cases of a later review of the plan, which was done by reading alone.
        flat input, because the halves of an outer bin cover unequal widths
        on the uneven backend.
      - high
-     - The origin advances every block, each origin keeps its last accepted
-       estimate, and the halves are judged against the origin's learnt ratio
-       plus count noise.
+     - The origin advances every block and each origin keeps its last
+       accepted estimate. The halves are judged against the spans that the
+       same block measures from level to level plus count noise, because a
+       ratio learnt on an earlier block goes stale when a later gap moves.
      - The logic bench's uniform and sine cases at the three gains, every
        origin accepted at least once.
    * - R3-10
