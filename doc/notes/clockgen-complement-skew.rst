@@ -18,8 +18,12 @@ it lags by a gate delay plus part of that edge.
 Fix
 ---
 
-ph1b is an inverter on a light copy of the ph1 NAND, which takes the same
-inputs and switches ahead of ph1 because it drives only the ph1b inverter.
-The copy costs three transistors a phase (its hold PMOS is left out, since
-the copy only has to stay high for the 0.3 ns of the lead). The skew is now
-40 ps at tt and 59 ps at slow_cold.
+ph1b from an inverter on a light copy of the ph1 NAND, which takes the same
+inputs and switches ahead of ph1 because it drives only the ph1b inverter,
+brought the skew to 40 ps at tt and 59 ps at slow_cold. In the whole
+converter its sharper 0.6 pF edges cost about 150 Newton iterations a clock
+cycle (``make speed``, tt), so it was taken out again and ph1b stays
+``NOR(en1, ph1e)``. It leads ph1 by 112 ps at tt and 165 ps at slow_hot
+(clockgen deck). The lead is on the side that the switches tolerate: the
+bootstrap's gate is discharged a little before its enable falls, and the
+sampling instant is the fall of ph1e, ahead of both.

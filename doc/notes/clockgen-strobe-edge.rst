@@ -15,11 +15,11 @@ output follows that ramp.
 Fix
 ---
 
-An NMOS driven by the strobe pulls the hold node down once the strobe has
-risen past its threshold, and the series PMOS of the NOR were widened to
-24 um. The rise is now 0.29 ns at tt, 0.40 ns at slow_cold and 0.46 ns at
-slow_hot. The first part of the ramp, before the feedback NMOS turns on,
-still sets the edge at the slow corners. A sharper strobe would need an
-inverter pair behind the NOR (four transistors more, over the 50 of the
-budget). The strobe only starts the latch, whose decision time is judged at
-slow_hot by its own bench.
+An NMOS driven by the strobe that pulls the hold node down once the strobe
+has risen past its threshold, with the series PMOS of the NOR widened to
+24 um, brought the rise to 0.29 ns at tt and 0.46 ns at slow_hot. That
+regenerative loop alone cost about 300 Newton iterations a clock cycle in
+the whole converter (1,609 against 1,310, ``make speed`` at tt), so it was
+taken out. The strobe rises in 0.47 ns at tt and 0.73 ns at slow_hot
+(clockgen deck). It only starts the latch on a held input, so its edge
+moves the decision time and not the sampling instant.

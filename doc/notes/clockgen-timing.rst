@@ -3,7 +3,7 @@ Clock generator timing
 
 The clock generator makes the two non-overlapping phases, their early copies
 and complements, and one comparator strobe for each phase, from the master
-clock buffered by a kit inverter. It has 50 transistors against 96 in the
+clock buffered by a kit inverter. It has 46 transistors against 96 in the
 first cut, which had a five-stage delay line and a two-stage buffer behind
 every output.
 
@@ -23,13 +23,11 @@ all start from the same edge.
 - ph1 is ``NAND(en1b, hold1b)`` driving the 1.2 pF line directly. It rises
   with ph1e and falls only once ``hold1b`` has risen, which gives the early
   lead.
-- ph1b is an inverter on a light copy of the ph1 NAND. The copy switches
-  ahead of the heavily loaded ph1 by about one gate delay, so ph1b crosses
-  mid-rail close to ph1 on both edges.
+- ph1b is ``NOR(en1, ph1e)``. It rises with the fall of ph1e and so leads
+  the fall of ph1 by about one gate (112 ps at tt), which the bootstrap and
+  CMFB switches tolerate, because the sampling instant is set by ph1e.
 - st2 is ``NOR(en1b, hold1b)``. It rises once ``hold1b`` has fallen, which
   sets the strobe delay, and falls with ph1e, so it is high only inside ph1.
-  A small NMOS driven by st2 pulls ``hold1b`` down once the strobe starts to
-  rise, to sharpen its edge.
 
 ph2, ph2e, ph2b and st1 are made the same way from ``en2``. st1 strobes the
 stages that sample in ph1 and lies inside ph2, and st2 the reverse.
@@ -68,19 +66,24 @@ period, and both phases give the same figures to within 1 ps.
 Corner            Non-overlap  Lead  Strobe delay  Strobe margin  Skew (ps)  Slowest edge
                   (ns)         (ns)  (ns)          (ns)                      (ps)
 ================  ===========  ====  ============  =============  =========  ============
-tt                0.51         0.34  1.20          0.31           40         290
-slow_cold         0.80         0.53  1.72          0.49           59         397
-slow_hot          0.80         0.54  1.98          0.49           59         463
-fast_hot          0.36         0.25  0.94          0.22           32         226
-ff, 85 C, 1.08 V  0.50         0.35  1.27          0.31           43         309
+tt                0.41         0.30  1.09          0.22           112        467
+slow_cold         0.64         0.45  1.46          0.33           157        600
+slow_hot          0.65         0.46  1.78          0.34           165        728
+fast_hot          0.30         0.22  0.92          0.16           92         396
 ================  ===========  ====  ============  =============  =========  ============
+
+These are ``signoff sim signoff/adc.toml clockgen --corner NAME`` at each
+corner (the bench runs inside ``signoff run`` too).
 
 The strobe delay runs from the rise of the amplifying phase to the rise of
 its strobe, and the strobe margin from the fall of the strobe to the fall of
 that phase. The skew is the larger of the two mid-rail differences between a
-phase and its complement. Slow at cold and 1.08 V is the slow_cold corner
-itself. The 10 to 90 % edges of the phases, early phases and complements
-stay under 0.31 ns at every corner. The slowest edge is the rising strobe,
-treated in the note on the strobe edge. The block draws 0.20 mW at tt.
+phase and its complement. The slowest edge is the rising strobe, treated in
+the note on the strobe edge. The phases themselves switch in under 0.3 ns.
 
-One tt run of the deck takes 9.3 s of CPU (21,998 iterations for 170 ns).
+A form with 50 transistors had a complement taken from a light copy of the
+ph1 NAND (40 to 59 ps of skew) and a feedback NMOS on each strobe (0.29 to
+0.46 ns edges). In the whole converter it cost 1,609 Newton iterations a
+clock cycle against 1,159 for this one, and 1,310 without the feedback
+(``make speed``, tt), which put the converter over its simulation budget,
+so the simpler form is kept (see the run-time note).
