@@ -35,8 +35,26 @@ Design and solver                 Tran-  Timepoints  Rejected   Iterations  CPU 
 ================================  =====  ==========  =========  ==========  ======  ==========
 first cut, KLU (as landed)        1,687  394.6       102.8      5,151       90.8    8.69 M
 first cut, Sparse                 1,687  287.0       69.2       1,160       19.8    1.96 M
+lean cells, stand-in comparator   1,055  293.0       69.0       1,159       12.2    1.22 M
+same, 50-transistor clockgen      1,059  339.2       90.8       1,609       14.1    1.70 M
+same, without strobe feedback     1,057  326.0       86.0       1,310       9.1     1.39 M
+50-transistor clockgen, tmax 3 ns 1,059  318.8       90.2       1,558       10.2    1.65 M
+AFTER_ROW
 ================================  =====  ==========  =========  ==========  ======  ==========
 
-Both rows are ``make speed`` at tt on the landed first cut (the second with
-``.option noklu`` in the whole-converter deck), with two to four other
-simulations running on the machine.
+Every row is ``make speed`` at tt with two to eight other simulations
+running on the machine, so the CPU column moves by a third from row to row
+while the iteration counts do not. The first two rows are the landed first
+cut, the second with ``.option noklu`` in the whole-converter deck. The lean
+rows have one sampling bootstrap a side and a comparator of about 30
+transistors with no bootstrap or delay line of its own. While the comparator
+was being designed, a stand-in of the same architecture (31 transistors)
+took its place for these runs.
+
+The clock generator was the one cell whose form moved the iteration count.
+A 50-transistor version with a sharper complement and a regenerative strobe
+edge cost 450 iterations a cycle more than the 46-transistor one, of which
+300 came from the strobe's feedback loop, so the 46-transistor form was
+kept (see the clock generator notes). A larger largest step (``tmax`` of
+3 ns against the 1 ns of the decks) saved only 3%, because the timepoints
+crowd at the clock edges, and was not taken.
