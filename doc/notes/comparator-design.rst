@@ -28,7 +28,7 @@ the short settles to, so the sign is kept however far it has settled. The
 preamplifier (30 uA, triode loads) gives a gain near 4.5 at tt with outputs
 near 0.2 V.
 
-The strobe rises 1.2 ns after the amplify phase at tt (0.94 to 1.98 ns over
+The strobe rises 1.09 ns after the amplify phase at tt (0.92 to 1.78 ns over
 the corners) and fires a latch with PMOS inputs whose outputs gnn and gnp
 are held low while the strobe is low. Its outputs are the NMOS DAC drives,
 and two inverters with a strong PMOS make the PMOS drives gpp and gpn, so a
@@ -42,18 +42,16 @@ For vinp > vinn at the sampling instant, gnn and q rise and gpp falls, so
 C1 of the p side goes to vrefp and C1 of the n side to vrefn.
 
 With 2 mV at the input the latch outputs are half a supply apart a median
-of 0.83 ns after the strobe at tt (1.08 ns in the slowest of 30 samples) and
-1.23 ns at slow_cold (2.33 ns). At slow_hot and fast_hot the deck then timed
-gnn alone, which gave medians of 1.26 ns (1.79 ns) and 0.60 ns (0.83 ns) over
-the samples whose offset was below 2 mV. These come from the offset deck
-with 30 mismatch samples a corner (schematic), whose strobe follows the
-amplify phase by 1.2 ns at every corner. The budget's 1 ns at slow_hot is
-therefore missed, which costs the MDAC up to 0.8 ns of its settling window.
+of 0.83 ns after the strobe at tt, 1.23 ns at slow_cold, 1.54 ns at slow_hot
+and 0.72 ns at fast_hot, and 2.20 ns in the slowest sample (offset deck,
+30 mismatch samples a corner, schematic, strobe 1.2 ns after the amplify
+phase). The budget's 1 ns at slow_hot is therefore missed, which costs the
+MDAC up to 1.2 ns of its settling window.
 
 Opposite drives stayed well apart in every offset run. The deck takes a
 drive's activity as its distance from its inactive rail, and the overlap of
 a pair as the smaller of its two activities. That overlap never passed
-0.23 V (fast_hot) against mid-rail, 0.54 V or more.
+0.24 V (fast_hot) against mid-rail, 0.54 V or more.
 
 Ports
 -----

@@ -67,32 +67,34 @@ final sizes with 4.5u and 5u level-shift switches,    30        4.36
 ``signoff sim signoff/adc.toml offset --corner tt``
 final sizes (9u and 8u level-shift switches), same     30        4.44
 command
+final sizes (6.5u level-shift switches), same          30        4.40
+command
 =====================================================  ========  ============
 
-The sign-off command gives, over 30 samples a corner (schematic):
+With the final sizes the sign-off command gives, over 30 samples a corner
+(schematic):
 
-==========  ==========  ==========================  =====================
-Corner      Sigma (mV)  CPU a sample (s), largest   Level-shift switches
-==========  ==========  ==========================  =====================
-tt          4.44        13.1                        final
-slow_cold   3.32        16.1                        4.5u and 5u
-slow_hot    3.25        17.0                        4.5u and 5u
-fast_hot    5.46        17.7                        4.5u and 5u
-==========  ==========  ==========================  =====================
+==========  ==========  ===================  ====================
+Corner      Sigma (mV)  CPU a sample (s),    Decision of +2 mV
+                        largest              (ns), median and
+                                             slowest
+==========  ==========  ===================  ====================
+tt          4.40        16.7                 0.83, 1.10
+slow_cold   3.36        14.9                 1.23, 1.91
+slow_hot    3.15        14.8                 1.54, 2.20
+fast_hot    5.76        15.6                 0.72, 1.11
+==========  ==========  ===================  ====================
 
-The level-shift switches were widened for the skew after the corner runs.
-Their weight on the offset is a few tens of microvolts (table above), and
-tt moved from 4.36 to 4.44 mV with them.
+The decision time runs from the strobe to the latch outputs being half a
+supply apart, for the +2 mV cycle, with the strobe 1.2 ns after the amplify
+phase at every corner. The row is met at slow_cold and slow_hot and missed
+at tt and fast_hot. Earlier runs with 4.5u and 5u level-shift switches gave
+3.32, 3.25 and 5.46 mV at slow_cold, slow_hot and fast_hot.
 
 Local runs at fast_hot gave 5.36 mV for these loads and 4.80 and 4.88 mV
 with loads of 1u/5.5u and 1u/7u (16 samples). Both longer loads leave the
 latch too little gate drive at slow_hot, where a +2 mV decision took 2.8 ns
 with 1u/5.5u and never came with 1u/7u.
-
-Longer latch devices did not help. They load the preamp outputs, and the
-kick of the latch tail on those outputs (about 0.2 V common mode at the
-strobe) grows with their gate area, so the preamp settles less before the
-decision.
 
 What is left
 ------------

@@ -21,6 +21,6 @@ Fix
 ---
 
 The output level at tt was lowered to about 0.2 V with a wider load
-(1u/4.4u at 30 uA of tail current), which keeps slow_hot below 0.4 V
-and leaves the latch at least 0.6 V of gate drive at every corner. This
+(1u/4.4u at 30 uA of tail current). The latch then decides in every offset
+sample at slow_hot, at worst 2.2 ns after the strobe for a 2 mV input. This
 costs gain, which the offset note takes up.
