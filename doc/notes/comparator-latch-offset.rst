@@ -36,10 +36,12 @@ preamp output has settled to about 90%. The threshold terms add up to about
 Mismatch runs show more than that, because the kit draws an absolute
 2 nm of length and 4 nm of width mismatch on every device, which is large
 against the short latch devices and the narrow loads. One sample of 8.4 mV
-(local run, seed 8) was rebuilt device by device with the drawn values of
-threshold, mobility, width and length, and split into 2.3 mV from the latch
-input pair (6.5 nm apart in length), 2.0 mV from the latch PMOS pair, 2.2 mV
-from the loads and 1.0 mV from the preamp pair. The latch and load terms
+(local run, seed 8, latch PMOS pair then 4u/0.2u) was rebuilt device by
+device with the drawn values of threshold, mobility, width and length. It
+split into 2.6 mV from the latch input pair (6.5 nm apart in length),
+2.3 mV from the latch PMOS pair (7.8 nm), 1.9 mV from the loads, 0.9 mV from
+the preamp pair and 0.5 mV from the drive inverters, which add up to the
+8.4 mV. The latch and load terms
 reach the input divided by the preamp gain and the 76% of the level shift,
 about 3.4 in all.
 
@@ -47,7 +49,7 @@ Attempts
 --------
 
 Local runs use the offset deck with the kit's mismatch libraries and seeds
-1 to N, two at a time. The last row is the sign-off command.
+1 to N, two at a time. The last three rows are the sign-off command.
 
 =====================================================  ========  ============
 Design                                                 Samples   Sigma (mV)

@@ -50,13 +50,18 @@ Switches (input, plate)   tt                 slow_cold          slow_hot        
                           +1.06)             +2.93)             +1.74)             +0.27)
 6.5u, 6.5u                0.84 (+0.75,       0.68 (-0.62,       0.49 (+0.49,       1.93 (+1.93,
                           -0.84)             +0.68)             -0.03)             -1.38)
+6.5u, 6.5u, clock         0.23 (+0.23,       1.50 (-1.50,       0.42 (+0.11,       0.57 (+0.08,
+generator of 46                              +0.70)             +0.42)             -0.57)
+transistors               -0.15)
 ========================  =================  =================  =================  =================
 
 Each entry is skew.error_mv, with the rising and falling shifts in
 parentheses, from ``signoff sim signoff/adc.toml skew`` (schematic). The
 first row used searches of twelve cycles and took the threshold from all of
-a search's decisions. The later runs took 138 to 193 s of CPU a corner,
-and the final sizes 138 to 155 s.
+a search's decisions. The later runs took 136 to 193 s of CPU a corner.
+The last row is the present design with the clock generator of 46
+transistors, whose strobe comes 1.09 ns after the amplify phase at tt
+instead of 1.20 ns.
 
 The bench
 ---------
