@@ -49,29 +49,25 @@ Attempts
 --------
 
 Local runs use the offset deck with the kit's mismatch libraries and seeds
-1 to N, two at a time. The last three rows are the sign-off command.
+1 to N, two at a time. The rows marked sign-off are
+``signoff sim signoff/adc.toml offset --corner tt`` with its 30 samples.
 
-=====================================================  ========  ============
-Design                                                 Samples   Sigma (mV)
-=====================================================  ========  ============
-60 fF level shift, 8u/0.5u pair, small latch           10        7.3
-300 fF level shift, 24u/0.3u pair, loads 0.45u/2u      14        3.56
-loads 1u/4.4u                                          20        3.57
-latch inputs 6u/0.4u, PMOS pair 4u/0.3u                20        3.50
-latch inputs 4u/0.8u, PMOS pair 3u/0.6u, loads         16        5.38
-1.5u/6.6u (slower latch, more kick on the preamp)
-loads 2u/8.8u, latch inputs 4u/0.5u, PMOS pair         16        7.42
-6u/0.4u (slower preamp)
-loads 0.5u/2.2u, latch inputs 2u/0.3u                  16        3.64
-final sizes, strobe 1 ns later than the clock          16        3.34 (3.81
-generator's                                                      on time)
-final sizes with 4.5u and 5u level-shift switches,    30        4.36
-``signoff sim signoff/adc.toml offset --corner tt``
-final sizes (9u and 8u level-shift switches), same     30        4.44
-command
-final sizes (6.5u level-shift switches), same          30        4.40
-command
-=====================================================  ========  ============
+=========================================================  ========  ==========
+Design                                                     Samples   Sigma (mV)
+=========================================================  ========  ==========
+60 fF level shift, 8u/0.5u pair, small latch               10        7.3
+300 fF level shift, 24u/0.3u pair, loads 0.45u/2u          14        3.56
+loads 1u/4.4u                                              20        3.57
+latch inputs 6u/0.4u, PMOS pair 4u/0.3u                    20        3.50
+latch inputs 4u/0.8u, PMOS pair 3u/0.6u, loads 1.5u/6.6u   16        5.38
+loads 2u/8.8u, latch inputs 4u/0.5u, PMOS pair 6u/0.4u     16        7.42
+loads 0.5u/2.2u, latch inputs 2u/0.3u                      16        3.64
+final sizes, strobe on time                                16        3.81
+final sizes, strobe 1 ns later                             16        3.34
+final sizes, 4.5u and 5u level-shift switches (sign-off)   30        4.36
+final sizes, 9u and 8u level-shift switches (sign-off)     30        4.44
+final sizes, 6.5u level-shift switches (sign-off)          30        4.40
+=========================================================  ========  ==========
 
 With the final sizes the sign-off command gives, over 30 samples a corner
 (schematic):

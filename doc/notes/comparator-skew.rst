@@ -50,9 +50,8 @@ Switches (input, plate)   tt                 slow_cold          slow_hot        
                           +1.06)             +2.93)             +1.74)             +0.27)
 6.5u, 6.5u                0.84 (+0.75,       0.68 (-0.62,       0.49 (+0.49,       1.93 (+1.93,
                           -0.84)             +0.68)             -0.03)             -1.38)
-6.5u, 6.5u, clock         0.23 (+0.23,       1.50 (-1.50,       0.42 (+0.11,       0.57 (+0.08,
-generator of 46                              +0.70)             +0.42)             -0.57)
-transistors               -0.15)
+6.5u, 6.5u, 46-T clock    0.23 (+0.23,       1.50 (-1.50,       0.42 (+0.11,       0.57 (+0.08,
+                          -0.15)             +0.70)             +0.42)             -0.57)
 ========================  =================  =================  =================  =================
 
 Each entry is skew.error_mv, with the rising and falling shifts in
