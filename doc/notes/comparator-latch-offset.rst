@@ -69,6 +69,11 @@ final sizes, 9u and 8u level-shift switches (sign-off)     30        4.44
 final sizes, 6.5u level-shift switches (sign-off)          30        4.40
 =========================================================  ========  ==========
 
+Longer latch devices and larger loads made it worse. Longer latch inputs
+kick the preamp outputs harder when the latch tail rises (about 0.2 V
+common mode at the strobe), and larger loads slow the preamp, so it settles
+less before the decision.
+
 With the final sizes the sign-off command gives, over 30 samples a corner
 (schematic):
 
