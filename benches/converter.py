@@ -19,6 +19,7 @@ FULL_SCALE = 0.8
 STAGES = 9
 
 COMMON_MODE_LIMIT = 0.010
+EDGE_LEAD_S = 0.5e-9
 
 # gaps the logic holds in a piece that runs beside the characterisation
 # (ideal stages at G = 1.775); its raw words are corrected afterwards
@@ -295,10 +296,13 @@ def pipe_samples(data, vdd, count, first=0):
 
 def check_started(data, samples, vdd, limit=COMMON_MODE_LIMIT):
     """Fails unless every OTA's output common mode sits within limit of vcm
-    where its first sample is read."""
+    at the end of the amplify phase that gives its first sample. It is read
+    EDGE_LEAD_S ahead of the next stage's sampling edge, because the switches
+    that open on that edge kick the line's common mode by up to 10 mV, which
+    says nothing about start-up."""
     time = data["time"]
     for k in range(1, 10):
-        instant = samples["instants"][k][0]
+        instant = samples["instants"][k][0] - EDGE_LEAD_S
         common = np.interp(instant, time, (data[f"v(xadc.r{k}p)"] + data[f"v(xadc.r{k}n)"]) / 2)
         error = abs(common - np.interp(instant, time, data["v(vcm)"]))
         if error > limit:

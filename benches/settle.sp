@@ -41,7 +41,9 @@ let residue = v(r1p) - v(r1n)
 let common = (v(r1p) + v(r1n))/2 - v(vcm)
 meas tran tfast when v(ph2e)=$threshold fall=1 td=482n
 meas tran fast find residue at=tfast
-meas tran cmfast find common at=tfast
+* common mode 0.5 ns ahead of the edge, whose opening switches kick it
+let tcm = tfast - 0.5n
+meas tran cmfast find common at=$&tcm
 set fastv = $&fast
 set cmfastv = $&cmfast
 
@@ -53,7 +55,8 @@ let residue = v(r1p) - v(r1n)
 let common = (v(r1p) + v(r1n))/2 - v(vcm)
 meas tran tslow when v(ph2e)=$threshold fall=1 td=572n
 meas tran slow find residue at=tslow
-meas tran cmslow find common at=tslow
+let tcm = tslow - 0.5n
+meas tran cmslow find common at=$&tcm
 
 let cm_mv = 1000*abs($cmfastv)
 let cm_slow_mv = 1000*abs(cmslow)

@@ -10,7 +10,7 @@ def pipe_run(common_errors):
     for k, error in enumerate(common_errors, start=1):
         data[f"v(xadc.r{k}p)"] = np.full_like(time, 0.7 + error)
         data[f"v(xadc.r{k}n)"] = np.full_like(time, 0.5 + error)
-    samples = {"instants": np.tile(np.array([[500e-9]]), (10, 1))}
+    samples = {"instants": np.tile(np.array([[500.5e-9]]), (10, 1))}
     return data, samples
 
 
