@@ -86,11 +86,11 @@ xs2n inn vcm g2n vss vdd vdd vss bootstrap m={scale}
 * Amplify phase: stage 1 drives stage 2 (0.4 pF), stages 2 and 3 drive a
 * shared stage (0.2 pF), stage 9 drives its dummy load (0.2 pF); each also
 * drives the next comparator's level shift, held at vcmi while it samples
-* (0.29 pF and 6 fF of switch junction), and 10 fF of wire.
-xs1 dp1 dn1 lp1 ln1 vcm vcmi pha phab phs phsb vdd vss loop mult=4 cload=706f
-xs2 dp2 dn2 lp2 ln2 vcm vcmi pha phab phs phsb vdd vss loop mult=2 cload=506f
-xs3 dp3 dn3 lp3 ln3 vcm vcmi pha phab phs phsb vdd vss loop mult=1 cload=506f
-xs9 dp9 dn9 lp9 ln9 vcm vcmi pha phab phs phsb vdd vss loop mult=1 cload=506f
+* (80 fF and 3 fF of switch junction), and 10 fF of wire.
+xs1 dp1 dn1 lp1 ln1 vcm vcmi pha phab phs phsb vdd vss loop mult=4 cload=493f
+xs2 dp2 dn2 lp2 ln2 vcm vcmi pha phab phs phsb vdd vss loop mult=2 cload=293f
+xs3 dp3 dn3 lp3 ln3 vcm vcmi pha phab phs phsb vdd vss loop mult=1 cload=293f
+xs9 dp9 dn9 lp9 ln9 vcm vcmi pha phab phs phsb vdd vss loop mult=1 cload=293f
 
 * Sampling phase: stages 1 to 3 see the open switches of the next stage,
 * stage 9 its dummy load, which stays connected in both phases.

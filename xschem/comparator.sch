@@ -22,26 +22,26 @@ C {ipin.sym} -400 20 0 0 {name=p15 lab=vbp}
 C {iopin.sym} -400 50 0 1 {name=p16 lab=vdd}
 C {iopin.sym} -400 80 0 1 {name=p17 lab=vss}
 T {level shift, preamp side to vcmi on the early phase} -20 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=6.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.21p ad=2.21p ps=13.68u pd=13.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.85p ad=0.85p ps=5.68u pd=5.68u}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=gatep}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=phe}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vcmi}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {same kind, level and gate as the MDAC top-plate switch, sized with M3 and C1 to match its time constant} 60 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.13u w=6.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.21p ad=2.21p ps=13.68u pd=13.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.85p ad=0.85p ps=5.68u pd=5.68u}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=gaten}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=phe}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=vcmi}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
 T {matches M1} 460 30 0 0 0.2 0.2 {}
 T {level shift, input side} -20 220 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M3 l=0.13u w=6.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.21p ad=2.21p ps=13.68u pd=13.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M3 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.85p ad=0.85p ps=5.68u pd=5.68u}
 C {lab_pin.sym} 20 270 0 1 {name=l9 lab=sidep}
 C {lab_pin.sym} -20 300 0 0 {name=l10 lab=gsp}
 C {lab_pin.sym} 20 330 0 1 {name=l11 lab=inp}
 C {lab_pin.sym} 20 300 0 1 {name=l12 lab=vss}
 T {on the gate of the sampling bootstrap, so its RC follows the bottom-plate switch} 60 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M4 l=0.13u w=6.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.21p ad=2.21p ps=13.68u pd=13.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M4 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.85p ad=0.85p ps=5.68u pd=5.68u}
 C {lab_pin.sym} 420 270 0 1 {name=l13 lab=siden}
 C {lab_pin.sym} 380 300 0 0 {name=l14 lab=gsn}
 C {lab_pin.sym} 420 330 0 1 {name=l15 lab=inn}
@@ -202,11 +202,11 @@ C {lab_pin.sym} 1220 1830 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 1220 1800 0 1 {name=l116 lab=vss}
 T {matches M27} 1260 1830 0 0 0.2 0.2 {}
 T {level-shift capacitors} -20 2020 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=C1 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=C1 model=cap_cmim w=7.3e-6 l=7.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2070 0 1 {name=l117 lab=gatep}
 C {lab_pin.sym} 0 2130 0 1 {name=l118 lab=sidep}
-T {about 300 fF, three times the preamp gate: 76% of the input reaches the pair} 40 2130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 2100 0 0 {name=C2 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+T {80 fF, the comparator load the stages were sized for; about 45% of the input reaches the pair} 40 2130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 2100 0 0 {name=C2 model=cap_cmim w=7.3e-6 l=7.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 2070 0 1 {name=l119 lab=gaten}
 C {lab_pin.sym} 400 2130 0 1 {name=l120 lab=siden}
 T {matches C1} 440 2130 0 0 0.2 0.2 {}
