@@ -12,7 +12,7 @@ Operation
 ---------
 
 While the stage samples, the preamp side of each level-shift capacitor
-(C1, C2, about 300 fF) sits at vcmi through an NMOS switch on the early
+(C1, C2, 80 fF) sits at vcmi through an NMOS switch on the early
 phase, of the same kind and drive as the MDAC's top-plate switch. Its input
 side follows the stage input through an NMOS switch driven by the boosted
 gate of the stage's own sampling bootstrap. The falling early phase opens
@@ -23,7 +23,7 @@ that is held.
 
 In the amplify phase one NMOS switch, driven by the boosted gate of the flip
 bootstrap, shorts the two input sides. The preamp gates then move apart by
-76% of the held input (gatep falls for vinp > vinn), whatever common level
+about 45% of the held input (gatep falls for vinp > vinn), whatever common level
 the short settles to, so the sign is kept however far it has settled. The
 preamplifier (30 uA, triode loads) gives a gain near 4.5 at tt with outputs
 near 0.2 V.

@@ -67,6 +67,8 @@ final sizes, strobe 1 ns later                             16        3.34
 final sizes, 4.5u and 5u level-shift switches (sign-off)   30        4.36
 final sizes, 9u and 8u level-shift switches (sign-off)     30        4.44
 final sizes, 6.5u level-shift switches (sign-off)          30        4.40
+80 fF shift, 2.5u switches, 12u/0.3u pair (sign-off)       30        6.44
+80 fF shift, 2.5u switches (sign-off, kept)                30        6.68
 =========================================================  ========  ==========
 
 Longer latch devices and larger loads made it worse. Longer latch inputs
@@ -74,8 +76,8 @@ kick the preamp outputs harder when the latch tail rises (about 0.2 V
 common mode at the strobe), and larger loads slow the preamp, so it settles
 less before the decision.
 
-With the final sizes the sign-off command gives, over 30 samples a corner
-(schematic):
+With the 300 fF level shift the sign-off command gave, over 30 samples a
+corner (schematic):
 
 ==========  ==========  ===================  ====================
 Corner      Sigma (mV)  CPU a sample (s),    Decision of +2 mV
@@ -90,8 +92,11 @@ fast_hot    5.76        15.6                 0.72, 1.11
 
 The decision time runs from the strobe to the latch outputs being half a
 supply apart, for the +2 mV cycle, with the strobe 1.2 ns after the amplify
-phase at every corner. The row is met at slow_cold and slow_hot and missed
-at tt and fast_hot. Earlier runs with 4.5u and 5u level-shift switches gave
+phase at every corner. That level shift loaded the shared stages too
+heavily (see the note on the comparator load), and the comparator as kept
+has an 80 fF level shift with 2.5u switches. It reads 6.68 mV at tt, 5.23
+at slow_cold, 5.20 at slow_hot and 8.32 at fast_hot, and the row is missed
+at every corner. Earlier runs with 4.5u and 5u level-shift switches gave
 3.32, 3.25 and 5.46 mV at slow_cold, slow_hot and fast_hot.
 
 Local runs at fast_hot gave 5.36 mV for these loads and 4.80 and 4.88 mV

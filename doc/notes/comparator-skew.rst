@@ -19,7 +19,7 @@ where Rb is the input-side switch, C the sampling capacitor, Rt the
 plate switch and Cp the capacitance from the plate to ground. The source's
 50 ohm is common to both paths and drops out. For stage 1 the MDAC has C =
 0.8 pF a side and Cp is mostly the OTA input pair. The comparator has C1 of
-about 300 fF and a Cp of about 95 fF from the preamp gates. Both switch
+80 fF and a Cp of about 95 fF from the preamp gates. Both switch
 pairs have the same kind, level and gate drive as the MDAC's, so the two T
 track over the corners.
 
@@ -52,6 +52,7 @@ Switches (input, plate)   tt                 slow_cold          slow_hot        
                           -0.84)             +0.68)             -0.03)             -1.38)
 6.5u, 6.5u, 46-T clock    0.23 (+0.23,       1.50 (-1.50,       0.42 (+0.11,       0.57 (+0.08,
                           -0.15)             +0.70)             +0.42)             -0.57)
+2.5u, 2.5u, 80 fF         0.64               1.31               SKEW_SH            SKEW_FH
 ========================  =================  =================  =================  =================
 
 Each entry is skew.error_mv, with the rising and falling shifts in
@@ -82,3 +83,7 @@ two sampling instants. ``measure/skew.py`` takes the threshold midway
 between the closest inputs decided low and high, and the figure
 ``skew.error_mv`` is the larger shift of the two ramps. The last steps are
 0.07 mV on the held input and 2.8 ps (0.07 mV) on the ramps.
+
+The last row is the comparator as kept, with its level shift brought back to
+80 fF for the load of the shared stages (see the note on the comparator
+load). Its slow_hot and fast_hot entries come from the CI run of sign-off.

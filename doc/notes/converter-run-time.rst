@@ -38,8 +38,9 @@ first cut, Sparse                 1,687  287.0       69.2       1,160       19.8
 lean cells, stand-in comparator   1,055  293.0       69.0       1,159       12.2    1.22 M
 same, 50-transistor clockgen      1,059  339.2       90.8       1,609       14.1    1.70 M
 same, without strobe feedback     1,057  326.0       86.0       1,310       9.1     1.39 M
-50-transistor clockgen, tmax 3 ns 1,059  318.8       90.2       1,558       10.2    1.65 M
-AFTER_ROW
+50-T clockgen, tmax 3 ns          1,059  318.8       90.2       1,558       10.2    1.65 M
+comparator with 300 fF shift     1,035  286.2       64.0       1,124       7.7     1.16 M
+as built (80 fF shift)           1,035  287.2       64.4       1,132       14.2    1.17 M
 ================================  =====  ==========  =========  ==========  ======  ==========
 
 Every row is ``make speed`` at tt with two to eight other simulations
@@ -58,3 +59,9 @@ edge cost 450 iterations a cycle more than the 46-transistor one, of which
 kept (see the clock generator notes). A larger largest step (``tmax`` of
 3 ns against the 1 ns of the decks) saved only 3%, because the timepoints
 crowd at the clock edges, and was not taken.
+
+As built, the whole converter holds 1,035 transistors and takes 1,132
+Newton iterations a clock cycle at tt, 1.17 million transistor-iterations
+against the budget of 1.3 million. Its CPU seconds (14.2 s a cycle) were
+read while the CI run of sign-off kept all eight cores busy; the same
+netlist with the larger comparator read 7.7 s on a quieter machine.
