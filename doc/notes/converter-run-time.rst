@@ -39,8 +39,8 @@ lean cells, stand-in comparator   1,055  293.0       69.0       1,159       12.2
 same, 50-transistor clockgen      1,059  339.2       90.8       1,609       14.1    1.70 M
 same, without strobe feedback     1,057  326.0       86.0       1,310       9.1     1.39 M
 50-T clockgen, tmax 3 ns          1,059  318.8       90.2       1,558       10.2    1.65 M
-comparator with 300 fF shift     1,035  286.2       64.0       1,124       7.7     1.16 M
-as built (80 fF shift)           1,035  287.2       64.4       1,132       14.2    1.17 M
+comparator with 300 fF shift      1,035  286.2       64.0       1,124       7.7     1.16 M
+as built (80 fF shift)            1,035  287.2       64.4       1,132       14.2    1.17 M
 ================================  =====  ==========  =========  ==========  ======  ==========
 
 Every row is ``make speed`` at tt with two to eight other simulations
