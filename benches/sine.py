@@ -15,7 +15,7 @@ from measure.spectrum import sndr_sfdr  # noqa: E402
 RECORD = 256
 CYCLES = 125
 AMPLITUDE = 0.395
-PIECES = 4
+PIECES = 8
 WARM_UP = 12
 DRAIN = 9
 
@@ -23,7 +23,7 @@ DRAIN = 9
 def main():
     corner = Corner()
 
-    # Four pieces of the record and the characterisation run side by side.
+    # Eight pieces of the record and the characterisation run side by side.
     # Each piece starts from a supply ramp and converts WARM_UP samples
     # before its share, with the sine's phase set so that its samples
     # continue the record.

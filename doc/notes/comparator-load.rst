@@ -39,7 +39,7 @@ Level shift, switches  Offset sigma (mV)    Gain at slow_cold, stages   Skew (mV
 150 fF, 3 um           4.95, not run        1.751 to 1.763, 2.6 mV      2.67, 2.87         0.57
 96 fF, 2 um            not run              not run                     3.71, not run      0.40
 96 fF, 3 um            not run              1.762 to 1.770, 1.7 mV      0.57, 1.21         not run
-80 fF, 2.5 um (kept)   6.68, 8.32           1.765 to 1.772, 1.4 mV      0.64, 1.31         see CI
+80 fF, 2.5 um (kept)   6.68, 8.32           1.765 to 1.772, 1.4 mV      0.64, 1.31         0.35
 =====================  ===================  ==========================  =================  ===========
 
 A preamp pair of half the width (12 um) with the 80 fF level shift read
@@ -56,3 +56,6 @@ comparators in a thousand would leave the residue out of range. The preamp
 needs more gain than its triode loads give at every corner (kit resistors as
 loads, or a second stage within the transistor budget), or the comparator a
 trim.
+
+The kept row's settle figure comes from the CI run of sign-off, which also
+read the skew at 1.01 mV (slow_hot) and 0.96 mV (fast_hot).

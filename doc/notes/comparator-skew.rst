@@ -52,7 +52,8 @@ Switches (input, plate)   tt                 slow_cold          slow_hot        
                           -0.84)             +0.68)             -0.03)             -1.38)
 6.5u, 6.5u, 46-T clock    0.23 (+0.23,       1.50 (-1.50,       0.42 (+0.11,       0.57 (+0.08,
                           -0.15)             +0.70)             +0.42)             -0.57)
-2.5u, 2.5u, 80 fF         0.64               1.31               SKEW_SH            SKEW_FH
+2.5u, 2.5u, 80 fF         0.64 (+0.64,       1.31 (+1.31,       1.01 (+1.01,       0.96 (+0.56,
+                          +0.47)             -0.55)             +0.07)             -0.96)
 ========================  =================  =================  =================  =================
 
 Each entry is skew.error_mv, with the rising and falling shifts in

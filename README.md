@@ -26,7 +26,63 @@ acts on the previous sample.
 
 ## Results
 
-RESULTS_TABLE
+Figures of the CI run of `signoff run signoff/adc.toml` on a clean clone
+(commit 5288651, 45 minutes for the specification's benches on 8 cores).
+"Schematic" means the xschem leaf cells and the SPICE levels above them,
+simulated with ngspice on the kit's models; "transistors" means the whole
+converter so simulated, with the logic through d_cosim. A row marked pending
+is listed in `signoff/pending` with its reason. In that run the slow_cold
+staircase of the convert bench stopped with a timestep too small, which the
+decks now avoid (doc/notes/converter-timestep.rst), so function_corners and
+startup have no slow_cold figure there.
+
+| Row | Limit | tt | slow_cold | slow_hot | fast_hot | From |
+|---|---|---|---|---|---|---|
+| gain_stage1 | ≥ 1.72 and ≤ 1.82 | 1.781 | 1.779 | 1.774 | 1.781 | schematic |
+| gain_stage2 | ≥ 1.72 and ≤ 1.82 | 1.782 | 1.78 | 1.772 | 1.781 | schematic |
+| gain_stage3 | ≥ 1.72 and ≤ 1.82 | 1.777 | 1.771 | 1.752 | 1.778 | schematic |
+| gain_stage4 | ≥ 1.72 and ≤ 1.82 | 1.775 | 1.766 | 1.741 | 1.777 | schematic |
+| gain_stage5 | ≥ 1.72 and ≤ 1.82 | 1.775 | 1.765 | 1.74 | 1.776 | schematic |
+| gain_stage6 | ≥ 1.72 and ≤ 1.82 | 1.777 | 1.77 | 1.74 | 1.778 | schematic |
+| gain_stage7 | ≥ 1.72 and ≤ 1.82 | 1.774 | 1.768 | 1.742 | 1.776 | schematic |
+| gain_stage8 | ≥ 1.72 and ≤ 1.82 | 1.776 | 1.767 | 1.743 | 1.777 | schematic |
+| gain_stage9 | ≥ 1.72 and ≤ 1.82 | 1.778 | 1.772 | 1.75 | 1.778 | schematic |
+| settling_stage1 | ≤ 1.4 mV | 0.0378 | 0.104 | 0.354 | 0.0015 | schematic |
+| comparator_offset_sigma (pending) | ≤ 4 mV | 6.679 | 5.229 | 5.204 | 8.316 | schematic mismatch |
+| comparator_skew | ≤ 3 mV | 0.643 | 1.315 | 1.011 | 0.959 | schematic |
+| ramp_dnl (pending) | ≤ 0.9 LSB |  |  |  |  | transistors |
+| ramp_missing_codes (pending) | ≤ 0 |  |  |  |  | transistors |
+| model_agreement (pending) | ≤ 1 LSB |  |  |  |  | model against transistors |
+| function_corners | ≤ 1.5 LSB | 0.463 | stopped | 0.520 | 0.463 | transistors |
+| function_typical | ≥ 47 dB | 48.23 |  |  |  | transistors |
+| power | ≤ 3 mW | 1.906 |  |  |  | transistors |
+| startup | ≤ 30 mV | 11.70 | stopped | 13.55 | 8.99 | transistors |
+| stability_dm | ≥ 60 deg | 79.89 | 83.12 | 83.12 | 78.10 | schematic |
+| stability_cm | ≥ 45 deg | 80.19 | 62.07 | 75.27 | 82.17 | schematic |
+| stability_boost | ≥ 45 deg | 53.32 | 51.64 | 56.17 | 54.38 | schematic |
+| sndr (pending) | ≥ 47 dB |  |  |  |  | model |
+| sfdr (stretch) | ≥ 60 dB |  |  |  |  | model |
+| logic_bench | ≤ 0 | 0 |  |  |  | logic (Icarus, Verilator) |
+| logic_reset | ≤ 0 | 0 |  |  |  | logic (Icarus) |
+| flow_setup (pending) | ≥ 0 ns |  |  |  |  | flow |
+| flow_hold (pending) | ≥ 0 ns |  |  |  |  | flow |
+| flow_violations (pending) | ≤ 0 |  |  |  |  | flow |
+
+More figures of the same run:
+
+| Figure | tt | slow_cold | slow_hot | fast_hot | Run |
+|---|---|---|---|---|---|
+| convert.dnl_characterised_lsb, ramp corrected with characterised gaps | 0.430 | stopped | 0.317 | 0.424 | convert bench |
+| convert.missing_codes_characterised | 0 | stopped | 0 | 0 | convert bench |
+| sine.sfdr_db | 61.4 | | | | sine bench |
+
+The logic synthesises to 939 flops and 14,093 cells (`make synth`, Yosys
+with the kit's typical cells). The whole converter holds 1,035 transistors
+and costs 1,132 Newton iterations a clock cycle at tt, 1.17 million
+transistor-iterations (`make speed`, doc/notes/converter-run-time.rst).
+The ideal-pipe figures that the budgets start from are pinned by
+`tests/test_ideal_pipe.py` (model): 48.2 dB SNDR for a full-scale sine and a
+DNL of -0.57/+0.45 LSB at G = 1.775 with exact gaps.
 
 ## Getting started
 
