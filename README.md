@@ -27,14 +27,14 @@ acts on the previous sample.
 ## Results
 
 Figures of the CI run of `signoff run signoff/adc.toml` on a clean clone
-(commit 5288651, 45 minutes for the specification's benches on 8 cores).
-"Schematic" means the xschem leaf cells and the SPICE levels above them,
-simulated with ngspice on the kit's models; "transistors" means the whole
-converter so simulated, with the logic through d_cosim. A row marked pending
-is listed in `signoff/pending` with its reason. In that run the slow_cold
-staircase of the convert bench stopped with a timestep too small, which the
-decks now avoid (doc/notes/converter-timestep.rst), so function_corners and
-startup have no slow_cold figure there.
+(commit 708203c, 41 minutes for the specification's benches and 44 for the
+whole of CI on 8 cores). "Schematic" means the xschem leaf cells and the
+SPICE levels above them, simulated with ngspice on the kit's models;
+"transistors" means the whole converter so simulated, with the logic through
+d_cosim. A row marked pending is listed in `signoff/pending` with its
+reason. At slow_cold one piece of the convert bench stops in ngspice with a
+timestep too small (doc/notes/converter-timestep.rst), so function_corners
+and startup have no slow_cold figure.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | From |
 |---|---|---|---|---|---|---|
@@ -53,10 +53,10 @@ startup have no slow_cold figure there.
 | ramp_dnl (pending) | ≤ 0.9 LSB |  |  |  |  | transistors |
 | ramp_missing_codes (pending) | ≤ 0 |  |  |  |  | transistors |
 | model_agreement (pending) | ≤ 1 LSB |  |  |  |  | model against transistors |
-| function_corners | ≤ 1.5 LSB | 0.463 | stopped | 0.520 | 0.463 | transistors |
+| function_corners (pending) | ≤ 1.5 LSB | 0.463 | stopped | 0.520 | 0.463 | transistors |
 | function_typical | ≥ 47 dB | 48.23 |  |  |  | transistors |
 | power | ≤ 3 mW | 1.906 |  |  |  | transistors |
-| startup | ≤ 30 mV | 11.70 | stopped | 13.55 | 8.99 | transistors |
+| startup (pending) | ≤ 30 mV | 11.69 | stopped | 13.55 | 8.972 | transistors |
 | stability_dm | ≥ 60 deg | 79.89 | 83.12 | 83.12 | 78.10 | schematic |
 | stability_cm | ≥ 45 deg | 80.19 | 62.07 | 75.27 | 82.17 | schematic |
 | stability_boost | ≥ 45 deg | 53.32 | 51.64 | 56.17 | 54.38 | schematic |
@@ -92,8 +92,8 @@ Python 3 with numpy and pytest, and the sign-off command `signoff`, which
 judges every row of the specification.
 
 Run the whole converter at the typical corner, a 256-sample sine through
-every transistor and the logic (the main job, about 25 minutes on five
-cores):
+every transistor and the logic (the main job: nine ngspice runs side by side,
+about half an hour on an 8-core machine):
 
     make all && signoff sim signoff/adc.toml sine --corner tt
 
