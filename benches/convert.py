@@ -10,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.characterise import gaps_of  # noqa: E402
 from benches.converter import (BenchError, CLOCK_DELAY_NS, Corner, PERIOD_NS, change_time,  # noqa: E402
-                               check_started, deck, pipe_samples, print_figure, read_data, run_all, run_codes)
+                               check_started, common_mode_errors, deck, pipe_samples, print_figure,
+                               read_data, run_all, run_codes)
 from measure.characterise import fit_stage  # noqa: E402
 from measure.linearity import ramp_dnl, staircase_error  # noqa: E402
 from measure.power import power_mw  # noqa: E402
@@ -56,13 +57,7 @@ def ramp_piece(piece):
 
 def startup_error_mv(data, samples, index):
     """Largest distance of an OTA output common mode from vcm at the readings of sample index."""
-    time = data["time"]
-    errors = []
-    for k in range(1, 10):
-        instant = samples["instants"][k][index]
-        common = np.interp(instant, time, (data[f"v(xadc.r{k}p)"] + data[f"v(xadc.r{k}n)"]) / 2)
-        errors.append(abs(common - np.interp(instant, time, data["v(vcm)"])))
-    return 1e3 * max(errors)
+    return 1e3 * max(common_mode_errors(data, [samples["instants"][k][index] for k in range(1, 10)]))
 
 
 def main():

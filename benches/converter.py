@@ -94,9 +94,9 @@ def deck(corner, differential, stop_ns, cosim=True, supply_ramp_ns=100.0, extra_
         "",
         "* Sparse in place of KLU, which fails a few timepoints a cycle here after",
         "* about 100 Newton iterations each, and the default relative tolerance in",
-        "* place of the block benches' 1e-4. The 1 pS shunt on every node holds the",
-        "* comparators' floating level-shift plates, without which the slow_cold",
-        "* staircase stopped with a timestep too small after 57 cycles.",
+        "* place of the block benches' 1e-4. The 1 pS shunt on every node took the",
+        "* slow_cold staircase past a timestep too small after 57 cycles, though a",
+        "* slow_cold ramp piece still stops early (converter-timestep note).",
         ".option noklu reltol=1e-3 rshunt=1e12",
         "",
         "* supply and references, each through its source impedance; the",
@@ -296,17 +296,23 @@ def pipe_samples(data, vdd, count, first=0):
             "residues": residues, "decisions": decisions}
 
 
+def common_mode_errors(data, instants):
+    """Distance of each stage's output common mode from vcm (V), stage k read
+    at instants[k - 1]."""
+    time = data["time"]
+    return [abs(np.interp(instant, time, (data[f"v(xadc.r{k}p)"] + data[f"v(xadc.r{k}n)"]) / 2)
+                - np.interp(instant, time, data["v(vcm)"]))
+            for k, instant in enumerate(instants, start=1)]
+
+
 def check_started(data, samples, vdd, limit=COMMON_MODE_LIMIT):
     """Fails unless every OTA's output common mode sits within limit of vcm
     at the end of the amplify phase that gives its first sample. It is read
     EDGE_LEAD_S ahead of the next stage's sampling edge, because the switches
-    that open on that edge kick the line's common mode by up to 10 mV, which
+    that open on that edge kick the line's common mode by up to 13 mV, which
     says nothing about start-up."""
-    time = data["time"]
-    for k in range(1, 10):
-        instant = samples["instants"][k][0] - EDGE_LEAD_S
-        common = np.interp(instant, time, (data[f"v(xadc.r{k}p)"] + data[f"v(xadc.r{k}n)"]) / 2)
-        error = abs(common - np.interp(instant, time, data["v(vcm)"]))
+    instants = [samples["instants"][k][0] - EDGE_LEAD_S for k in range(1, 10)]
+    for k, error in enumerate(common_mode_errors(data, instants), start=1):
         if error > limit:
             raise BenchError(f"stage {k}'s output common mode is {1e3 * error:.1f} mV from vcm "
                              f"at its first reading: the pipe has not started up")
