@@ -26,6 +26,20 @@ EDGE_LEAD_S = 0.5e-9
 DESIGN_GAPS = (359.272, 169.956, 79.525, 36.690, 16.614, 7.332, 3.117, 1.249, 0.450)
 
 
+# Integration: trapezoidal with the step held to 0.4 ns. Gear with longer
+# steps held a strobed latch at its balanced point for a whole phase (it
+# damps a growing mode once the step passes four time constants, about
+# 0.6 ns for these latches at slow_cold), and with either method a piece
+# now and then stopped on a timestep too small near a strobe. A piece that
+# stops runs once more with gear and a largest step of 0.2 ns, short
+# enough for faster latches too (converter-timestep note).
+MAX_STEP_NS = 0.4
+PRIMARY = "method=trap"
+FALLBACK_MAX_STEP_NS = 0.2
+FALLBACK_EDITS = ((PRIMARY, "method=gear"), (f" 0 {MAX_STEP_NS}n uic", f" 0 {FALLBACK_MAX_STEP_NS}n uic"))
+TIMESTEP_STOP = "Timestep too small"
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -94,10 +108,11 @@ def deck(corner, differential, stop_ns, cosim=True, supply_ramp_ns=100.0, extra_
         "",
         "* Sparse in place of KLU, which fails a few timepoints a cycle here after",
         "* about 100 Newton iterations each, and the default relative tolerance in",
-        "* place of the block benches' 1e-4. The 1 pS shunt on every node took the",
-        "* slow_cold staircase past a timestep too small after 57 cycles, though a",
-        "* slow_cold ramp piece still stops early (converter-timestep note).",
-        ".option noklu reltol=1e-3 rshunt=1e12",
+        "* place of the block benches' 1e-4. The 1 pS shunt on every node leaves",
+        "* no node floating in the comparators' amplify phase. Trapezoidal",
+        "* integration with a largest step of 0.4 ns, so that a strobed latch",
+        "* regenerates as it does in the circuit (converter-timestep note).",
+        f".option noklu reltol=1e-3 rshunt=1e12 {PRIMARY}",
         "",
         "* supply and references, each through its source impedance; the",
         "* references follow the supply ramp",
@@ -143,7 +158,7 @@ def deck(corner, differential, stop_ns, cosim=True, supply_ramp_ns=100.0, extra_
         "set wr_vecnames",
         "option numdgt=8",
         "save " + " ".join(saved),
-        f"tran 1n {stop_ns * 1e-9:.6e} uic",
+        f"tran 1n {stop_ns * 1e-9:.6e} 0 {MAX_STEP_NS}n uic",
         "wrdata run.dat " + " ".join(saved),
         "rusage all",
         ".endc",
@@ -202,35 +217,80 @@ def align_codes(records, samples, first):
     return raws, codes
 
 
-def run(corner, text, name, gaps=DESIGN_GAPS):
-    """Runs one deck in its own folder under the bench's, with the gaps that
-    the logic loads; any ngspice error voids it. Returns the folder."""
-    folder = corner.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "gaps.txt").write_text("".join(f"{gap:.6f}\n" for gap in gaps))
+def timestep_stop(output):
+    """The line with which ngspice stopped on a timestep too small, or None."""
+    for line in output.splitlines():
+        if TIMESTEP_STOP in line:
+            return line.strip()
+    return None
+
+
+def _ngspice(folder, text, name):
+    """One ngspice run of text in folder; returns its log's text and the
+    timestep stop, if that was how it ended. Any other failure raises."""
     (folder / "run.sp").write_text(text)
+    (folder / "run.dat").unlink(missing_ok=True)
     log = folder / "run.log"
     env = dict(os.environ, PDK="ihp-sg13g2")
     with open(log, "w") as out:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=out,
                                 stderr=subprocess.STDOUT, env=env)
     output = log.read_text(errors="replace")
+    stop = timestep_stop(output)
+    if stop is not None:
+        return output, stop
     if result.returncode != 0:
         raise BenchError(f"ngspice exited {result.returncode} on {name}, see {log}")
-    for marker in ("Error", "error:", "Timestep too small", "timestep too small"):
+    for marker in ("Error", "error:", "timestep too small"):
         if marker in output:
             raise BenchError(f"ngspice reported '{marker}' on {name}, see {log}")
     if not (folder / "run.dat").exists():
         raise BenchError(f"{name} wrote no data")
+    return output, None
+
+
+def run(corner, text, name, gaps=DESIGN_GAPS):
+    """Runs one deck in its own folder under the bench's, with the gaps that
+    the logic loads; any ngspice error voids it. A deck that stops on a
+    timestep too small with trap runs once more with gear and a largest
+    step of 0.2 ns, the first log
+    kept as run-trap.log (report_reruns counts them); a second stop voids
+    it. Returns the folder."""
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "gaps.txt").write_text("".join(f"{gap:.6f}\n" for gap in gaps))
+    _, stop = _ngspice(folder, text, name)
+    if stop is None:
+        return folder
+    fallback = text
+    for before, after in FALLBACK_EDITS:
+        if text.count(before) != 1:
+            raise BenchError(f"{name} stopped in ngspice ({stop}) and its deck holds no single '{before}'")
+        fallback = fallback.replace(before, after)
+    (folder / "run.log").replace(folder / "run-trap.log")
+    _, again = _ngspice(folder, fallback, name)
+    if again is not None:
+        raise BenchError(f"{name} stopped in ngspice with trap ({stop}) and with gear ({again}), "
+                         f"see {folder / 'run.log'} and run-trap.log")
     return folder
+
+
+def report_reruns(folders):
+    """Prints how many of the runs in folders stopped with trap and ran
+    again with gear (sign-off reads only figure lines, so the count is a
+    figure; each such folder keeps run-trap.log)."""
+    print_figure("pieces_rerun_with_gear", sum((folder / "run-trap.log").exists() for folder in folders))
 
 
 def run_all(corner, decks):
     """Runs several decks side by side, one ngspice thread each; decks maps
-    a run name to its text. Returns the folders by name."""
+    a run name to its text. Prints the count of reruns and returns the
+    folders by name."""
     with ThreadPoolExecutor(max_workers=len(decks)) as pool:
         futures = {name: pool.submit(run, corner, text, name) for name, text in decks.items()}
-        return {name: future.result() for name, future in futures.items()}
+        folders = {name: future.result() for name, future in futures.items()}
+    report_reruns(folders.values())
+    return folders
 
 
 def read_data(path):

@@ -1,7 +1,10 @@
+import os
+
 import numpy as np
 import pytest
 
-from benches.converter import BenchError, check_started, falling_edges
+from benches.converter import (BenchError, check_started, falling_edges, report_reruns, run,
+                               timestep_stop)
 
 
 def pipe_run(common_errors):
@@ -31,3 +34,88 @@ def test_falling_edges_only():
     wave = np.array([1, 1, 0, 0, 1, 1, 0, 0, 1, 1], dtype=float)
     assert falling_edges(time, wave, 0.5) == pytest.approx([1.5, 5.5])
     assert falling_edges(time, 1 - wave, 0.5) == pytest.approx([3.5, 7.5])
+
+
+# A stand-in for ngspice on PATH: it stops on a timestep too small when the
+# deck names any method listed in STOPS, and otherwise writes run.dat.
+FAKE_NGSPICE = """#!/bin/sh
+deck="$2"
+for method in {stops}; do
+  if grep -q "method=$method" "$deck"; then
+    echo "doAnalyses: TRAN:  Timestep too small; time = 8.35612e-08, timestep = 1.25e-21: cause unrecorded."
+    echo "tran simulation(s) aborted"
+    exit 1
+  fi
+done
+grep -o "method=[a-z]*\\|0 0\\.[0-9]n" "$deck" | tr "\\n" " " > run.dat
+echo "Total analysis time (seconds) = 1"
+"""
+
+
+class Folder:
+    def __init__(self, path):
+        self.folder = path
+
+
+def fake_ngspice(tmp_path, monkeypatch, stops):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    script = bin_dir / "ngspice"
+    script.write_text(FAKE_NGSPICE.format(stops=" ".join(stops) or "none"))
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+    return Folder(tmp_path / "runs")
+
+
+DECK = "* piece\n.option noklu method=trap\n.control\ntran 1n 2e-06 0 0.4n uic\n.endc\n.end\n"
+
+
+def test_timestep_stop_is_found_and_only_it():
+    assert timestep_stop("a\ndoAnalyses: TRAN:  Timestep too small; time = 1e-07\nb") \
+        == "doAnalyses: TRAN:  Timestep too small; time = 1e-07"
+    assert timestep_stop("Total analysis time (seconds) = 3\n") is None
+
+
+def test_a_trap_run_that_ends_is_kept(tmp_path, monkeypatch):
+    corner = fake_ngspice(tmp_path, monkeypatch, [])
+    folder = run(corner, DECK, "ramp0")
+    assert (folder / "run.dat").read_text().strip() == "method=trap 0 0.4n"
+    assert not (folder / "run-trap.log").exists()
+
+
+def test_a_trap_stop_runs_again_with_gear(tmp_path, monkeypatch):
+    corner = fake_ngspice(tmp_path, monkeypatch, ["trap"])
+    folder = run(corner, DECK, "ramp1")
+    assert (folder / "run.dat").read_text().strip() == "method=gear 0 0.2n"
+    assert "Timestep too small" in (folder / "run-trap.log").read_text()
+    assert "Total analysis time" in (folder / "run.log").read_text()
+
+
+def test_reruns_are_counted(tmp_path, capsys):
+    folders = [tmp_path / name for name in ("ramp0", "ramp1", "staircase")]
+    for folder in folders:
+        folder.mkdir()
+    (folders[1] / "run-trap.log").write_text("Timestep too small\n")
+    report_reruns(folders)
+    assert capsys.readouterr().out == "pieces_rerun_with_gear = 1\n"
+
+
+def test_a_stop_with_both_methods_fails(tmp_path, monkeypatch):
+    corner = fake_ngspice(tmp_path, monkeypatch, ["gear", "trap"])
+    with pytest.raises(BenchError, match="with trap .* and with gear"):
+        run(corner, DECK, "ramp1")
+
+
+def test_a_gear_stop_is_not_rerun(tmp_path, monkeypatch):
+    corner = fake_ngspice(tmp_path, monkeypatch, ["gear"])
+    with pytest.raises(BenchError, match="holds no single 'method=trap'"):
+        run(corner, DECK.replace("trap", "gear"), "sine0")
+
+
+def test_another_ngspice_failure_is_not_rerun(tmp_path, monkeypatch):
+    corner = fake_ngspice(tmp_path, monkeypatch, [])
+    script = tmp_path / "bin" / "ngspice"
+    script.write_text("#!/bin/sh\necho 'Error: no such vector v(d1)'\nexit 1\n")
+    with pytest.raises(BenchError, match="exited 1 on ramp0"):
+        run(corner, DECK, "ramp0")
+    assert not (corner.folder / "ramp0" / "run-trap.log").exists()

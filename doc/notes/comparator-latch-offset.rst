@@ -111,6 +111,11 @@ The preamp gain is the lever, since it divides the latch and load terms,
 and it is held near 4.5 by the triode loads. Their resistance doubles from
 tt to slow_hot, so a higher output level at tt would leave the latch input
 pair without gate drive at slow_hot (see the note on the preamp load). Kit
-resistors (``rhigh``) as loads would spread far less and match better, but
-they need the ``r3_cmc`` OSDI model in the sign-off configuration. A later
-strobe would also help, by 12% for 1 ns in the local runs.
+resistors (``rhigh``) as loads would spread far less and match better; the
+sign-off command's ngspice start-up file already loads their ``r3_cmc``
+OSDI model for this kit (read in its generated ``.spiceinit``), so they need
+no change to the configuration. The output level still caps such a load
+near 17 kohm at 15 uA, a preamp gain near 7 against 4.5, which alone would
+not bring fast_hot's 8.3 mV under 4 mV; offset storage on the level-shift
+capacitors would. A later strobe would also help, by 12% for 1 ns in the
+local runs. Neither was tried.

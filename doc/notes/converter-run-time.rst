@@ -40,7 +40,11 @@ same, 50-transistor clockgen      1,059  339.2       90.8       1,609       14.1
 same, without strobe feedback     1,057  326.0       86.0       1,310       9.1     1.39 M
 50-T clockgen, tmax 3 ns          1,059  318.8       90.2       1,558       10.2    1.65 M
 comparator with 300 fF shift      1,035  286.2       64.0       1,124       7.7     1.16 M
-as built (80 fF shift)            1,035  287.2       64.4       1,132       14.2    1.17 M
+80 fF shift                       1,035  287.2       64.4       1,132       14.2    1.17 M
+same, 1 pS shunts                 1,035  287.2       64.4       1,132       10.3    1.17 M
+same, gear, step 0.4 ns at most   1,035  352.8       66.2       1,274       13.1    1.32 M
+same, trap                        1,035  188.4       33.4       864         7.6     0.89 M
+same, trap, step 0.4 ns (built)   1,035  250.6       33.6       996         12.6    1.03 M
 ================================  =====  ==========  =========  ==========  ======  ==========
 
 Every row is ``make speed`` at tt with two to eight other simulations
@@ -56,12 +60,23 @@ The clock generator was the one cell whose form moved the iteration count.
 A 50-transistor version with a sharper complement and a regenerative strobe
 edge cost 450 iterations a cycle more than the 46-transistor one, of which
 300 came from the strobe's feedback loop, so the 46-transistor form was
-kept (see the clock generator notes). A larger largest step (``tmax`` of
-3 ns against the 1 ns of the decks) saved only 3%, because the timepoints
-crowd at the clock edges, and was not taken.
+kept (see the clock generator notes). A largest step (``tmax``) of 3 ns
+saved only 3%, because the timepoints crowd at the clock edges, and was not
+taken. (An earlier version of this note called the 1 ns in the decks' tran
+line their largest step; it is only the print step, and those decks set
+none.)
 
-As built, the whole converter holds 1,035 transistors and takes 1,132
-Newton iterations a clock cycle at tt, 1.17 million transistor-iterations
-against the budget of 1.3 million. Its CPU seconds (14.2 s a cycle) were
-read while the CI run of sign-off kept all eight cores busy; the same
-netlist with the larger comparator read 7.7 s on a quieter machine.
+The last four rows change only the numerics, and are written out in the
+note on timestep stops: the 1 pS shunts cost nothing; trapezoidal
+integration takes a third fewer timepoints than gear; and a largest step of
+0.4 ns, which the strobed latches need (with gear, longer steps held a latch
+balanced for a whole phase), costs trap 15% more iterations. The first of
+the four rows and the last are ``make speed`` itself; the other two are the
+same two decks run by hand with the one change each, their rusage
+differenced the same way, with eight to fourteen other simulations on the
+machine (the same decks by hand with trap and the 0.4 ns step gave the last
+row's counts exactly, at 8.9 CPU s a cycle).
+
+As built, the whole converter holds 1,035 transistors and takes 996 Newton
+iterations a clock cycle at tt with trap and the 0.4 ns step, 1.03 million
+transistor-iterations against the budget of 1.3 million.
