@@ -30,13 +30,11 @@ DESIGN_GAPS = (359.272, 169.956, 79.525, 36.690, 16.614, 7.332, 3.117, 1.249, 0.
 # steps held a strobed latch at its balanced point for a whole phase (it
 # damps a growing mode once the step passes four time constants, about
 # 0.6 ns for these latches at slow_cold), and with either method a piece
-# now and then stopped on a timestep too small near a strobe. A piece that
-# stops runs once more with gear and a largest step of 0.2 ns, short
-# enough for faster latches too (converter-timestep note).
-MAX_STEP_NS = 0.4
-PRIMARY = "method=trap"
-FALLBACK_MAX_STEP_NS = 0.2
-FALLBACK_EDITS = ((PRIMARY, "method=gear"), (f" 0 {MAX_STEP_NS}n uic", f" 0 {FALLBACK_MAX_STEP_NS}n uic"))
+# now and then stopped on a timestep too small near a strobe, the same
+# piece at the same instant each time. A piece that stops runs again from
+# the start with the next of these, trap at a shorter step and then gear at
+# 0.2 ns, short enough for faster latches too (converter-timestep note).
+INTEGRATIONS = (("trap", 0.4), ("trap", 0.3), ("gear", 0.2))
 TIMESTEP_STOP = "Timestep too small"
 
 
@@ -112,7 +110,7 @@ def deck(corner, differential, stop_ns, cosim=True, supply_ramp_ns=100.0, extra_
         "* no node floating in the comparators' amplify phase. Trapezoidal",
         "* integration with a largest step of 0.4 ns, so that a strobed latch",
         "* regenerates as it does in the circuit (converter-timestep note).",
-        f".option noklu reltol=1e-3 rshunt=1e12 {PRIMARY}",
+        f".option noklu reltol=1e-3 rshunt=1e12 method={INTEGRATIONS[0][0]}",
         "",
         "* supply and references, each through its source impedance; the",
         "* references follow the supply ramp",
@@ -158,7 +156,7 @@ def deck(corner, differential, stop_ns, cosim=True, supply_ramp_ns=100.0, extra_
         "set wr_vecnames",
         "option numdgt=8",
         "save " + " ".join(saved),
-        f"tran 1n {stop_ns * 1e-9:.6e} 0 {MAX_STEP_NS}n uic",
+        f"tran 1n {stop_ns * 1e-9:.6e} 0 {INTEGRATIONS[0][1]}n uic",
         "wrdata run.dat " + " ".join(saved),
         "rusage all",
         ".endc",
@@ -249,37 +247,47 @@ def _ngspice(folder, text, name):
     return output, None
 
 
+def integration_variants(text, name):
+    """The deck text for each entry of INTEGRATIONS, in order, made from a
+    deck written for the first."""
+    method, step = INTEGRATIONS[0]
+    marks = (f"method={method}", f" 0 {step}n uic")
+    for mark in marks:
+        if text.count(mark) != 1:
+            raise BenchError(f"{name}: the deck holds no single '{mark}'")
+    variants = []
+    for method, step in INTEGRATIONS:
+        variant = text.replace(marks[0], f"method={method}").replace(marks[1], f" 0 {step}n uic")
+        variants.append((f"{method} at {step} ns", variant))
+    return variants
+
+
 def run(corner, text, name, gaps=DESIGN_GAPS):
     """Runs one deck in its own folder under the bench's, with the gaps that
     the logic loads; any ngspice error voids it. A deck that stops on a
-    timestep too small with trap runs once more with gear and a largest
-    step of 0.2 ns, the first log
-    kept as run-trap.log (report_reruns counts them); a second stop voids
-    it. Returns the folder."""
+    timestep too small runs again from the start with the next integration
+    of INTEGRATIONS, each stopped run's log kept as run-stopN.log
+    (report_reruns counts the pieces); a stop with every one voids it.
+    Returns the folder."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "gaps.txt").write_text("".join(f"{gap:.6f}\n" for gap in gaps))
-    _, stop = _ngspice(folder, text, name)
-    if stop is None:
-        return folder
-    fallback = text
-    for before, after in FALLBACK_EDITS:
-        if text.count(before) != 1:
-            raise BenchError(f"{name} stopped in ngspice ({stop}) and its deck holds no single '{before}'")
-        fallback = fallback.replace(before, after)
-    (folder / "run.log").replace(folder / "run-trap.log")
-    _, again = _ngspice(folder, fallback, name)
-    if again is not None:
-        raise BenchError(f"{name} stopped in ngspice with trap ({stop}) and with gear ({again}), "
-                         f"see {folder / 'run.log'} and run-trap.log")
-    return folder
+    stops = []
+    for attempt, (label, variant) in enumerate(integration_variants(text, name), start=1):
+        _, stop = _ngspice(folder, variant, name)
+        if stop is None:
+            return folder
+        stops.append(f"{label}: {stop}")
+        (folder / "run.log").replace(folder / f"run-stop{attempt}.log")
+    raise BenchError(f"{name} stopped in ngspice with every integration tried ({'; '.join(stops)}), "
+                     f"see the run-stop logs in {folder}")
 
 
 def report_reruns(folders):
-    """Prints how many of the runs in folders stopped with trap and ran
-    again with gear (sign-off reads only figure lines, so the count is a
-    figure; each such folder keeps run-trap.log)."""
-    print_figure("pieces_rerun_with_gear", sum((folder / "run-trap.log").exists() for folder in folders))
+    """Prints how many of the runs in folders stopped at least once and ran
+    again with another integration (sign-off reads only figure lines, so the
+    count is a figure; each such folder keeps its run-stopN.log)."""
+    print_figure("pieces_rerun", sum((folder / "run-stop1.log").exists() for folder in folders))
 
 
 def run_all(corner, decks):

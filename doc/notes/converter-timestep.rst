@@ -101,17 +101,22 @@ ramp then read the same raw words as with trap: the sample that gear had
 held now read 469 (local runs).
 
 Trap with the 0.4 ns step still stopped once, in the sine bench at tt (piece
-5 at 904 ns, local run). A piece that stops on a timestep too small
-therefore runs once more, from the start and in the same folder, with gear
-and a largest step of 0.2 ns, short enough that gear lets a latch of time
-constant above 0.05 ns regenerate. (The first version of this rule reran
-with gear at 0.4 ns, and sine piece 5 then ran through; the 0.2 ns rerun
-has not been met in a run yet.) The first log
-is kept as run-trap.log, and each bench prints ``pieces_rerun_with_gear``,
-the count of such pieces. A piece that stops with both methods fails its
-bench. The rule is in ``benches/converter.py``, and its tests (a stand-in
-ngspice that stops for one method or for both) are in
-``tests/test_converter.py``.
+5 at 904 ns, in a local run and again, at the same instant, in the CI run of
+commit 3dcfef2). That CI run's rule reran the piece with gear at a largest
+step of 0.2 ns, which ran it through: 1,227 CPU s after the 559 s of the
+stopped run, on a machine that by then ran little else, so the sine bench
+ended 7.5 minutes after its other pieces and the CI run took 46 minutes.
+The same piece with trap at a largest step of 0.3 ns ran through in 559
+CPU s (local run, with the CI run beside it).
+
+A piece that stops on a timestep too small therefore runs again, from the
+start and in the same folder, with trap at 0.3 ns, and if it stops again,
+with gear at 0.2 ns, short enough that gear lets a latch of time constant
+above 0.05 ns regenerate. Each stopped run's log is kept as run-stop1.log
+or run-stop2.log, and each bench prints ``pieces_rerun``, the count of
+pieces that ran again. A piece that stops with all three fails its bench.
+The rule is in ``benches/converter.py``, and its tests (a stand-in ngspice
+that stops for chosen integrations) are in ``tests/test_converter.py``.
 
 Local runs of ``signoff sim`` after the change (schematic):
 

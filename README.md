@@ -81,8 +81,9 @@ with the kit's typical cells). The whole converter holds 1,035 transistors
 and costs 996 Newton iterations a clock cycle at tt, 1.03 million
 transistor-iterations (`make speed`, doc/notes/converter-run-time.rst). The
 whole-converter decks integrate with the trapezoidal rule and a largest step
-of 0.4 ns, and a piece that stops on a timestep too small runs once more with
-gear at 0.2 ns (doc/notes/converter-timestep.rst).
+of 0.4 ns; a piece that stops on a timestep too small runs again with trap at
+0.3 ns and then with gear at 0.2 ns, and each bench prints how many pieces
+ran again (doc/notes/converter-timestep.rst).
 The ideal-pipe figures that the budgets start from are pinned by
 `tests/test_ideal_pipe.py` (model): 48.2 dB SNDR for a full-scale sine and a
 DNL of -0.57/+0.45 LSB at G = 1.775 with exact gaps.
