@@ -117,6 +117,11 @@ or run-stop2.log, and each bench prints ``pieces_rerun``, the count of
 pieces that ran again. A piece that stops with all three fails its bench.
 The rule is in ``benches/converter.py``, and its tests (a stand-in ngspice
 that stops for chosen integrations) are in ``tests/test_converter.py``.
+In the CI run of commit 370b1b3 sine piece 5 stopped with trap at 0.4 ns,
+as before, and ran through with trap at 0.3 ns (1,035 CPU s, with other
+benches on the machine); the sine's SNDR came out at 47.977 dB, the same as
+with the gear rerun of the run before. No other of the 25 whole-converter
+runs stopped.
 
 Local runs of ``signoff sim`` after the change (schematic):
 

@@ -27,36 +27,36 @@ acts on the previous sample.
 ## Results
 
 Figures of the CI run of `signoff run signoff/adc.toml` on a clean clone
-(commit 708203c, 41 minutes for the specification's benches and 44 for the
+(commit 370b1b3, 40 minutes for the specification's benches and 43 for the
 whole of CI on 8 cores). "Schematic" means the xschem leaf cells and the
 SPICE levels above them, simulated with ngspice on the kit's models;
 "transistors" means the whole converter so simulated, with the logic through
 d_cosim. A row marked pending is listed in `signoff/pending` with its
-reason. At slow_cold one piece of the convert bench stops in ngspice with a
-timestep too small (doc/notes/converter-timestep.rst), so function_corners
-and startup have no slow_cold figure.
+reason. One of the 25 whole-converter runs (sine piece 5 at tt) stopped
+on a timestep too small with the first integration and ran again with the
+second (doc/notes/converter-timestep.rst).
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | From |
 |---|---|---|---|---|---|---|
-| gain_stage1 | ≥ 1.72 and ≤ 1.82 | 1.781 | 1.779 | 1.774 | 1.781 | schematic |
-| gain_stage2 | ≥ 1.72 and ≤ 1.82 | 1.782 | 1.78 | 1.772 | 1.781 | schematic |
-| gain_stage3 | ≥ 1.72 and ≤ 1.82 | 1.777 | 1.771 | 1.752 | 1.778 | schematic |
-| gain_stage4 | ≥ 1.72 and ≤ 1.82 | 1.775 | 1.766 | 1.741 | 1.777 | schematic |
-| gain_stage5 | ≥ 1.72 and ≤ 1.82 | 1.775 | 1.765 | 1.74 | 1.776 | schematic |
-| gain_stage6 | ≥ 1.72 and ≤ 1.82 | 1.777 | 1.77 | 1.74 | 1.778 | schematic |
-| gain_stage7 | ≥ 1.72 and ≤ 1.82 | 1.774 | 1.768 | 1.742 | 1.776 | schematic |
-| gain_stage8 | ≥ 1.72 and ≤ 1.82 | 1.776 | 1.767 | 1.743 | 1.777 | schematic |
-| gain_stage9 | ≥ 1.72 and ≤ 1.82 | 1.778 | 1.772 | 1.75 | 1.778 | schematic |
-| settling_stage1 | ≤ 1.4 mV | 0.0378 | 0.104 | 0.354 | 0.0015 | schematic |
+| gain_stage1 | ≥ 1.72 and ≤ 1.82 | 1.780 | 1.779 | 1.773 | 1.781 | schematic |
+| gain_stage2 | ≥ 1.72 and ≤ 1.82 | 1.782 | 1.779 | 1.772 | 1.781 | schematic |
+| gain_stage3 | ≥ 1.72 and ≤ 1.82 | 1.776 | 1.770 | 1.751 | 1.777 | schematic |
+| gain_stage4 | ≥ 1.72 and ≤ 1.82 | 1.774 | 1.765 | 1.739 | 1.776 | schematic |
+| gain_stage5 | ≥ 1.72 and ≤ 1.82 | 1.774 | 1.763 | 1.738 | 1.776 | schematic |
+| gain_stage6 | ≥ 1.72 and ≤ 1.82 | 1.776 | 1.769 | 1.739 | 1.778 | schematic |
+| gain_stage7 | ≥ 1.72 and ≤ 1.82 | 1.774 | 1.767 | 1.740 | 1.776 | schematic |
+| gain_stage8 | ≥ 1.72 and ≤ 1.82 | 1.775 | 1.766 | 1.742 | 1.776 | schematic |
+| gain_stage9 | ≥ 1.72 and ≤ 1.82 | 1.777 | 1.771 | 1.748 | 1.778 | schematic |
+| settling_stage1 | ≤ 1.4 mV | 0.038 | 0.104 | 0.354 | 0.0015 | schematic |
 | comparator_offset_sigma (pending) | ≤ 4 mV | 6.679 | 5.229 | 5.204 | 8.316 | schematic mismatch |
 | comparator_skew | ≤ 3 mV | 0.643 | 1.315 | 1.011 | 0.959 | schematic |
 | ramp_dnl (pending) | ≤ 0.9 LSB |  |  |  |  | transistors |
 | ramp_missing_codes (pending) | ≤ 0 |  |  |  |  | transistors |
 | model_agreement (pending) | ≤ 1 LSB |  |  |  |  | model against transistors |
-| function_corners (pending) | ≤ 1.5 LSB | 0.463 | stopped | 0.520 | 0.463 | transistors |
-| function_typical | ≥ 47 dB | 48.23 |  |  |  | transistors |
-| power | ≤ 3 mW | 1.906 |  |  |  | transistors |
-| startup (pending) | ≤ 30 mV | 11.69 | stopped | 13.55 | 8.972 | transistors |
+| function_corners | ≤ 1.5 LSB | 0.463 | 0.456 | 0.471 | 0.463 | transistors |
+| function_typical | ≥ 47 dB | 47.98 |  |  |  | transistors |
+| power | ≤ 3 mW | 1.908 |  |  |  | transistors |
+| startup | ≤ 30 mV | 11.52 | 12.56 | 13.61 | 8.877 | transistors |
 | stability_dm | ≥ 60 deg | 79.89 | 83.12 | 83.12 | 78.10 | schematic |
 | stability_cm | ≥ 45 deg | 80.19 | 62.07 | 75.27 | 82.17 | schematic |
 | stability_boost | ≥ 45 deg | 53.32 | 51.64 | 56.17 | 54.38 | schematic |
@@ -72,9 +72,10 @@ More figures of the same run:
 
 | Figure | tt | slow_cold | slow_hot | fast_hot | Run |
 |---|---|---|---|---|---|
-| convert.dnl_characterised_lsb, ramp corrected with characterised gaps | 0.430 | stopped | 0.317 | 0.424 | convert bench |
-| convert.missing_codes_characterised | 0 | stopped | 0 | 0 | convert bench |
-| sine.sfdr_db | 61.4 | | | | sine bench |
+| convert.dnl_characterised_lsb, ramp corrected with characterised gaps | 0.430 | 0.430 | 0.395 | 0.424 | convert bench |
+| convert.missing_codes_characterised | 0 | 0 | 0 | 0 | convert bench |
+| sine.sfdr_db | 62.8 | | | | sine bench |
+| pieces_rerun (gain, convert, sine) | 0, 0, 1 | 0, 0 | 0, 0 | 0, 0 | gain, convert and sine benches |
 
 The logic synthesises to 939 flops and 14,093 cells (`make synth`, Yosys
 with the kit's typical cells). The whole converter holds 1,035 transistors
