@@ -104,8 +104,9 @@ Trap with the 0.4 ns step still stopped once, in the sine bench at tt (piece
 5 at 904 ns, in a local run and again, at the same instant, in the CI run of
 commit 3dcfef2). That CI run's rule reran the piece with gear at a largest
 step of 0.2 ns, which ran it through: 1,227 CPU s after the 559 s of the
-stopped run, on a machine that by then ran little else, so the sine bench
-ended 7.5 minutes after its other pieces and the CI run took 46 minutes.
+stopped run, on a machine that by then ran little else, so the piece
+ended 7.5 minutes after piece 4 (the one other piece whose end was read)
+and the CI run took 46 minutes.
 The same piece with trap at a largest step of 0.3 ns ran through in 559
 CPU s (local run, with the CI run beside it).
 
@@ -119,7 +120,7 @@ The rule is in ``benches/converter.py``, and its tests (a stand-in ngspice
 that stops for chosen integrations) are in ``tests/test_converter.py``.
 In the CI run of commit 370b1b3 sine piece 5 stopped with trap at 0.4 ns,
 as before, and ran through with trap at 0.3 ns (1,035 CPU s, with other
-benches on the machine); the sine's SNDR came out at 47.977 dB, the same as
+benches on the machine), ending 3.5 minutes after the other pieces; the sine's SNDR came out at 47.977 dB, the same as
 with the gear rerun of the run before. No other of the 25 whole-converter
 runs stopped.
 
