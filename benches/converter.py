@@ -224,8 +224,8 @@ def timestep_stop(output):
 
 
 def _ngspice(folder, text, name):
-    """One ngspice run of text in folder; returns its log's text and the
-    timestep stop, if that was how it ended. Any other failure raises."""
+    """One ngspice run of text in folder; returns the timestep stop line if
+    that was how it ended, else None. Any other failure raises."""
     (folder / "run.sp").write_text(text)
     (folder / "run.dat").unlink(missing_ok=True)
     log = folder / "run.log"
@@ -236,7 +236,7 @@ def _ngspice(folder, text, name):
     output = log.read_text(errors="replace")
     stop = timestep_stop(output)
     if stop is not None:
-        return output, stop
+        return stop
     if result.returncode != 0:
         raise BenchError(f"ngspice exited {result.returncode} on {name}, see {log}")
     for marker in ("Error", "error:", "timestep too small"):
@@ -244,7 +244,7 @@ def _ngspice(folder, text, name):
             raise BenchError(f"ngspice reported '{marker}' on {name}, see {log}")
     if not (folder / "run.dat").exists():
         raise BenchError(f"{name} wrote no data")
-    return output, None
+    return None
 
 
 def integration_variants(text, name):
@@ -274,7 +274,7 @@ def run(corner, text, name, gaps=DESIGN_GAPS):
     (folder / "gaps.txt").write_text("".join(f"{gap:.6f}\n" for gap in gaps))
     stops = []
     for attempt, (label, variant) in enumerate(integration_variants(text, name), start=1):
-        _, stop = _ngspice(folder, variant, name)
+        stop = _ngspice(folder, variant, name)
         if stop is None:
             return folder
         stops.append(f"{label}: {stop}")
