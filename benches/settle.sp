@@ -31,7 +31,7 @@ vdiff diff 0 PWL(0 -0.39 {2n + 8.75*period} -0.39 {2n + 8.75*period + 0.5n} 0.39
 
 .control
 set num_threads=1
-save v(r1p) v(r1n) v(ph2e) v(vdd) v(vcm)
+save v(r1p) v(r1n) v(ph1) v(ph2e) v(vdd) v(vcm)
 
 * normal clock
 tran 1n 510n uic
@@ -47,6 +47,29 @@ meas tran cmfast find common at=$&tcm
 set fastv = $&fast
 set cmfastv = $&cmfast
 
+* Common-mode excursion after start-up: stage 1's outputs from the fall of
+* ph2e that ends amplify phases 6 to 9 (stage 2 has taken the residue) to the
+* fall of ph1 that ends the next sampling phase, in both runs
+let distance = abs(common)
+let excursion = 0
+let windows = 0
+foreach td 297 347 397 447
+  let fa$td = -1
+  let fb$td = -1
+  meas tran fa$td when v(ph2e)=$threshold fall=1 td={$td}n
+  let ta = fa$td
+  meas tran fb$td when v(ph1)=$threshold fall=1 td=$&ta
+  let tb = fb$td
+  if ta > 0 & tb > ta
+    meas tran fp$td max distance from=$&ta to=$&tb
+    let peak = fp$td
+    let excursion = max(excursion, peak)
+    let windows = windows + 1
+  end
+end
+set excursionv = $&excursion
+set windowsv = $&windows
+
 * slow clock in the sample read
 alterparam hold=200n
 reset
@@ -57,6 +80,30 @@ meas tran tslow when v(ph2e)=$threshold fall=1 td=572n
 meas tran slow find residue at=tslow
 let tcm = tslow - 0.5n
 meas tran cmslow find common at=$&tcm
+
+let distance = abs(common)
+let excursion = $excursionv
+let windows = $windowsv
+foreach td 297 347 397 447
+  let sa$td = -1
+  let sb$td = -1
+  meas tran sa$td when v(ph2e)=$threshold fall=1 td={$td}n
+  let ta = sa$td
+  meas tran sb$td when v(ph1)=$threshold fall=1 td=$&ta
+  let tb = sb$td
+  if ta > 0 & tb > ta
+    meas tran sp$td max distance from=$&ta to=$&tb
+    let peak = sp$td
+    let excursion = max(excursion, peak)
+    let windows = windows + 1
+  end
+end
+if windows = 8
+  let cm_excursion_mv = 1000*excursion
+  echo "cm_excursion_mv = $&cm_excursion_mv"
+else
+  echo "settle: only $&windows of 8 common-mode windows found"
+end
 
 let cm_mv = 1000*abs($cmfastv)
 let cm_slow_mv = 1000*abs(cmslow)
