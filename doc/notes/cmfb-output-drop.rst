@@ -111,8 +111,9 @@ phase ends within 2 mV of vcm, but the peak is set before the switch has
 closed.
 
 It was not kept, because an output held at vcm takes the phase margin of the
-gain-boost loops while sampling (stability deck at tt, schematic, the reset
-switches as their switch device with the gate at vcm + vdd):
+gain-boost loops while sampling (stability deck at tt, schematic, each reset
+switch as its switch device with the gate at vcm + vdd, the 10 kohm rows on
+scratch copies with a resistor in series):
 
 =============================================  =======  =======  =======  =======
 Sampling-phase outputs                         Stage 1  Stage 2  Stage 3  Stage 9
@@ -145,13 +146,16 @@ following sampling phase, in both the normal and the slow-clock run. These
 are the cycles after start-up and before the read of the step's residue. The
 figure is printed only when all eight windows are found.
 
+Figures as built (``signoff sim signoff/adc.toml settle --corner C``,
+schematic):
+
 ==========  ===============  ========
 Corner      cm_excursion_mv  error_mv
 ==========  ===============  ========
-tt
-slow_cold
-slow_hot
-fast_hot
+tt          400.0            0.0378
+slow_cold   309.1            0.1045
+slow_hot    323.2            0.3545
+fast_hot    476.1            0.0015
 ==========  ===============  ========
 
 As built, the figure is set by the drop above and misses 30 mV at every
