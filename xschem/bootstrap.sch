@@ -31,15 +31,15 @@ C {lab_pin.sym} 580 0 0 0 {name=l10 lab=enb}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vss}
 T {precharge in far less than a phase} 660 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C1 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 1 {name=l13 lab=top}
 C {lab_pin.sym} 900 30 0 1 {name=l14 lab=bottom}
-T {about 150 fF, so the switch sees about 0.85 vdd of gate drive after sharing with the gate load} 940 30 0 0 0.2 0.2 {}
+T {about 400 fF, so the switch keeps about 0.84 vdd of gate drive after sharing with the gate load and C2} 940 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=C2 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 1 {name=l39 lab=bottom}
-C {lab_pin.sym} 1500 30 0 1 {name=l40 lab=vss}
-T {about 54 fF: holds the bottom plate near vss while the top plate first charges the gate, before M4 turns on} 1540 30 0 0 0.2 0.2 {}
-T {An NMOS clamp from bottom to vin on en lifts the bottom plate ahead of the gate and overstresses M2 and M5, so the bottom plate gets a capacitor instead.} 1540 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 30 0 1 {name=l40 lab=gate}
+T {about 54 fF, near the gate load: as the gate rises it gives back to the bottom plate the charge that the top plate lends it, so the bottom plate stays near vss until M4 turns on} 1540 30 0 0 0.2 0.2 {}
+T {Not to vss or to vin: a capacitor to vss loads vin (the OTA output for a flip switch) and slows settling, and an NMOS clamp to vin on en lifts the bottom plate ahead of the gate and overstresses M2 and M5.} 1540 60 0 0 0.2 0.2 {}
 T {boost path} -20 220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 20 270 0 1 {name=l15 lab=bottom}
