@@ -13,9 +13,10 @@ Switches
 ==================  ==========================================  =====================
 Switch              Construction                                Voltages in use
 ==================  ==========================================  =====================
-bootstrap           NMOS 4u/0.13u, gate lifted to vin + vdd     vcm +/- 0.2 V
-                    by a 100 fF cap_cmim (C2's sampling
-                    switch and the flip switches)
+bootstrap           NMOS 4u/0.13u, gate lifted to about         vcm +/- 0.2 V
+                    vin + 0.84 vdd by a 400 fF cap_cmim
+                    (C2's sampling switch and the flip
+                    switches)
 C1 sampling         switch_n (NMOS 3u/0.13u) on the boosted     vcm +/- 0.2 V
                     gate of C2's sampling bootstrap
 switch_n            NMOS 3u/0.13u, gate on en                   vrefn (0.34 V),
@@ -37,9 +38,9 @@ held on with 10 mV across them and read by their current.
 =====  =========  ========  ========
 Level  bootstrap  switch_n  switch_p
 =====  =========  ========  ========
-0.34   325        1115      off
-0.54   373        30000     48900
-0.74   434        off       1543
+0.34   334        1115      off
+0.54   370        30000     48900
+0.74   410        off       1543
 =====  =========  ========  ========
 
 "off" marks a level at which the device has no channel (above 10 Mohm). The

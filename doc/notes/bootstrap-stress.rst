@@ -117,6 +117,33 @@ fast_hot   1.425 V (M6 gs)    1.400 V (M6 gs)     1.463 V (M27 gs)        1.896 
 stress.worst_v is the clock generator's column, and stage 1's own worst
 (stress.stage1_v) is the comparator's.
 
+The rows that the bootstrap moves, before (the README's CI run of commit
+370b1b3) and after (``signoff sim signoff/adc.toml settle skew``, and
+``gain`` at tt only, all schematic):
+
+==================  ======================  ======================  =====
+Figure              Corner                  Before                  After
+==================  ======================  ======================  =====
+settle.error_mv     tt                      0.038                   0.043
+                    slow_hot                0.354                   0.404
+                    fast_hot                0.0015                  0.0012
+skew.error_mv       tt                      0.643                   0.396
+                    slow_cold               1.315                   0.847
+                    slow_hot                1.011                   2.499
+                    fast_hot                0.959                   2.144
+gain.stage1 to 9    tt                      1.774 to 1.782          1.774 to 1.782
+==================  ======================  ======================  =====
+
+Skew stays within its 3 mV at every corner, but at slow_hot and fast_hot
+it is more than twice what it was, and there the falling ramp moves much
+more than the rising one (slow_hot +1.60 and -2.50 mV, fast_hot -0.14 and
+-2.14 mV). With the 54 fF to vss instead (150 fF boost capacitor) the same
+bench read 0.670 mV at tt and 0.878 mV at slow_hot, so the capacitor to
+the gate is the likely cause. Why it moves the comparator's sampling
+against the MDAC's was not found. The bootstrap's on-resistance at
+slow_cold (``make ron``) is 334, 370 and 410 ohm at 0.34, 0.54 and 0.74 V,
+against 325, 373 and 434 ohm before.
+
 Not fixed here
 --------------
 
