@@ -144,6 +144,11 @@ against the MDAC's was not found. The bootstrap's on-resistance at
 slow_cold (``make ron``) is 334, 370 and 410 ohm at 0.34, 0.54 and 0.74 V,
 against 325, 373 and 434 ohm before.
 
+``make speed`` (whole converter at tt, transistors) reads 1.11 million
+transistor-iterations a cycle (1,035 transistors, 1,072 Newton iterations
+and 17.0 CPU-s a cycle), against 1.03 million before. The transistor count
+is unchanged, and the iterations a cycle rose by about 8%.
+
 Not fixed here
 --------------
 
