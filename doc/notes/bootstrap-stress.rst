@@ -137,10 +137,12 @@ gain.stage1 to 9    tt                      1.774 to 1.782          1.774 to 1.7
 Skew stays within its 3 mV at every corner, but at slow_hot and fast_hot
 it is more than twice what it was, and there the falling ramp moves much
 more than the rising one (slow_hot +1.60 and -2.50 mV, fast_hot -0.14 and
--2.14 mV). With the 54 fF to vss instead (150 fF boost capacitor) the same
-bench read 0.670 mV at tt and 0.878 mV at slow_hot, so the capacitor to
-the gate is the likely cause. Why it moves the comparator's sampling
-against the MDAC's was not found. The bootstrap's on-resistance at
+-2.14 mV). The capacitor to the gate is the likely cause. At slow_hot the
+skew deck's netlist with only the bootstrap edited read 1.34 mV with the
+400 fF boost capacitor alone (rising +1.34, falling +0.03 mV) and 2.74 mV
+with 300 fF and the 54 fF to the gate (+2.74 and -1.69 mV), and with 54 fF
+to vss and 150 fF the bench read 0.878 mV. Why the capacitor to the gate
+moves the comparator's sampling against the MDAC's was not found. The bootstrap's on-resistance at
 slow_cold (``make ron``) is 334, 370 and 410 ohm at 0.34, 0.54 and 0.74 V,
 against 325, 373 and 434 ohm before.
 
