@@ -143,3 +143,14 @@ def test_short_or_garbled_raw_file_fails(tmp_path):
         read_raw(path)
     with pytest.raises(FileNotFoundError):
         read_raw(tmp_path / "none.raw")
+
+
+def test_net_missing_from_the_record_fails():
+    time = np.linspace(0, 10e-9, 11)
+    nets = {"d": np.zeros(11), "g": np.ones(11)}
+
+    def voltage(net):
+        return nets[net]
+
+    with pytest.raises(KeyError, match="s"):
+        worst([("x1.xm1", "sg13_lv_nmos", "d", "g", "s")], voltage, time, 0)
