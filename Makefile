@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl synth test gain sine convert speed ron clean
+.PHONY: all netlists rtl synth test gain sine convert speed crossings ron clean
 
 RTL := rtl/pipe_align.sv rtl/gap_correct.sv rtl/gap_estimator.sv rtl/pipe_digital.sv
 
@@ -79,6 +79,11 @@ convert: all
 # cost of a whole-converter clock cycle from ngspice's statistics
 speed: all
 	signoff sim benches/speed.toml speed --corner tt
+
+# block benches at the crossings of the supply, temperature and process
+# ranges, outside CI; doc/crossings.rst records the figures
+crossings: all
+	signoff run benches/crossings.toml
 
 # on-resistance of every switch at slow_cold, recorded in doc/switch_on_resistance.rst
 ron: netlists

@@ -15,7 +15,7 @@ from measure.spectrum import sndr_sfdr  # noqa: E402
 RECORD = 256
 CYCLES = 125
 AMPLITUDE = 0.395
-PIECES = 8
+PIECES = 4
 WARM_UP = 12
 DRAIN = 9
 
@@ -23,10 +23,12 @@ DRAIN = 9
 def main():
     corner = Corner()
 
-    # Eight pieces of the record and the characterisation run side by side.
+    # Four pieces of the record and the characterisation run side by side.
     # Each piece starts from a supply ramp and converts WARM_UP samples
     # before its share, with the sine's phase set so that its samples
-    # continue the record.
+    # continue the record. Each piece pays its own ramp and warm-up, so the
+    # record is cut only as far as the 30-minute piece limit needs: 85
+    # cycles a piece at up to 18 CPU-s a cycle.
     frequency = CYCLES / RECORD / (PERIOD_NS * 1e-9)
     share = RECORD // PIECES
     decks = {"characterise": held_deck(corner)}
