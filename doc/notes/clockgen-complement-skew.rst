@@ -22,8 +22,16 @@ ph1b from an inverter on a light copy of the ph1 NAND, which takes the same
 inputs and switches ahead of ph1 because it drives only the ph1b inverter,
 brought the skew to 40 ps at tt and 59 ps at slow_cold. In the whole
 converter its sharper 0.6 pF edges cost about 150 Newton iterations a clock
-cycle (``make speed``, tt), so it was taken out again and ph1b stays
-``NOR(en1, ph1e)``. It leads ph1 by 112 ps at tt and 165 ps at slow_hot
-(clockgen deck). The lead is on the side that the switches tolerate: the
-bootstrap's gate is discharged a little before its enable falls, and the
-sampling instant is the fall of ph1e, ahead of both.
+cycle (``make speed``, tt), so it was taken out again and ph1b stayed
+``NOR(en1, ph1e)``, leading ph1 by 112 ps at tt and 165 ps at slow_hot
+(clockgen deck).
+
+That lead is not on a side that the switches tolerate. Every bootstrap
+takes its phase as en and the complement as enb, and while enb is high with
+en still high, M3 grounds the bottom plate while M5 still ties the gate to
+the top plate and M4 is on. The bootstrap's input is then shorted to ground
+through M4 and M3 at every turn-off, which takes charge out of stage 1's
+output through its flip switches and out of the converter's input through
+stage 1's sampling bootstraps. ph1b is now ``NOR(en1, ph1)`` and lags the
+fall of ph1 by about 0.2 ns at tt (see the note on clock generator stress
+and complement order).

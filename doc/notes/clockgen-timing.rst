@@ -5,7 +5,8 @@ The clock generator makes the two non-overlapping phases, their early copies
 and complements, and one comparator strobe for each phase, from the master
 clock buffered by a kit inverter. It has 46 transistors against 96 in the
 first cut, which had a five-stage delay line and a two-stage buffer behind
-every output.
+every output. It now has 48, after the changes in the note on clock
+generator stress and complement order.
 
 Operation
 ---------
@@ -22,12 +23,15 @@ all start from the same edge.
   ph1e rises.
 - ph1 is ``NAND(en1b, hold1b)`` driving the 1.2 pF line directly. It rises
   with ph1e and falls only once ``hold1b`` has risen, which gives the early
-  lead.
-- ph1b is ``NOR(en1, ph1e)``. It rises with the fall of ph1e and so leads
-  the fall of ph1 by about one gate (112 ps at tt), which the bootstrap and
-  CMFB switches tolerate, because the sampling instant is set by ph1e.
-- st2 is ``NOR(en1b, hold1b)``. It rises once ``hold1b`` has fallen, which
-  sets the strobe delay, and falls with ph1e, so it is high only inside ph1.
+  lead. The hold gate of its NMOS pair sits at vss, so the rise of ph1
+  does not kick ``hold1b``.
+- ph1b is ``NOR(en1, ph1)``. It falls as soon as en1 rises, ahead of ph1,
+  and rises only after ph1 has fallen, so no bootstrap sees en and enb high
+  together.
+- st2 is ``NOR(en1b, hold1b)``, with the hold gate at vdd and a small NMOS
+  that makes the inner node an inverter on ``hold1b``. It rises once
+  ``hold1b`` has fallen, which sets the strobe delay, and falls with
+  ``en1b``, so it is high only inside ph1.
 
 ph2, ph2e, ph2b and st1 are made the same way from ``en2``. st1 strobes the
 stages that sample in ph1 and lies inside ph2, and st2 the reverse.
@@ -66,10 +70,10 @@ period, and both phases give the same figures to within 1 ps.
 Corner            Non-overlap  Lead  Strobe delay  Strobe margin  Skew (ps)  Slowest edge
                   (ns)         (ns)  (ns)          (ns)                      (ps)
 ================  ===========  ====  ============  =============  =========  ============
-tt                0.41         0.30  1.09          0.22           112        467
-slow_cold         0.64         0.45  1.46          0.33           157        600
-slow_hot          0.65         0.46  1.78          0.34           165        728
-fast_hot          0.30         0.22  0.92          0.16           92         396
+tt                0.45         0.32  1.14          0.26           209        505
+slow_cold         0.70         0.50  1.47          0.40           332        625
+slow_hot          0.70         0.50  1.84          0.40           336        759
+fast_hot          0.32         0.23  1.02          0.18           145        453
 ================  ===========  ====  ============  =============  =========  ============
 
 These are ``signoff sim signoff/adc.toml clockgen --corner NAME`` at each
@@ -78,8 +82,11 @@ corner (the bench runs inside ``signoff run`` too).
 The strobe delay runs from the rise of the amplifying phase to the rise of
 its strobe, and the strobe margin from the fall of the strobe to the fall of
 that phase. The skew is the larger of the two mid-rail differences between a
-phase and its complement. The slowest edge is the rising strobe, treated in
+phase and its complement, now the lag of the complement's rise. The slowest edge is the rising strobe, treated in
 the note on the strobe edge. The phases themselves switch in under 0.3 ns.
+
+The 46-transistor form read 0.41, 0.30, 1.09, 0.22, 112 and 467 at tt
+and 0.65, 0.46, 1.78, 0.34, 165 and 728 at slow_hot in the same columns.
 
 A form with 50 transistors had a complement taken from a light copy of the
 ph1 NAND (40 to 59 ps of skew) and a feedback NMOS on each strobe (0.29 to
