@@ -159,3 +159,12 @@ flip bootstraps is not the cause. The comparator's switch sizes were
 balanced against the MDAC's with the landed clock generator (see the note on
 comparator skew), and that balance has to be found again with this
 complement timing.
+
+Run time
+--------
+
+``make speed`` (whole converter at tt, schematic) with the 48-transistor
+clock generator reads 1,037 transistors, 255.0 timepoints, 35.8 rejected
+and 1,040 Newton iterations a clock cycle, 1.08 million
+transistor-iterations against 1.03 million with the 46-transistor form and
+the budget of 1.3 million (see the note on whole-converter run time).

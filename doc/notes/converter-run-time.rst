@@ -45,6 +45,7 @@ same, 1 pS shunts                 1,035  287.2       64.4       1,132       10.3
 same, gear, step 0.4 ns at most   1,035  352.8       66.2       1,274       13.1    1.32 M
 same, trap                        1,035  188.4       33.4       864         7.6     0.89 M
 same, trap, step 0.4 ns (built)   1,035  250.6       33.6       996         12.6    1.03 M
+48-transistor clock generator     1,037  255.0       35.8       1,040       15.4    1.08 M
 ================================  =====  ==========  =========  ==========  ======  ==========
 
 Every row is ``make speed`` at tt with two to eight other simulations
