@@ -6,8 +6,8 @@ hold1b)`` as before, but the NMOS pair is stacked the other way round, ph1b
 is ``NOR(en1, ph1)``, and the strobe's PMOS pair has its hold gate on the
 vdd side with a 0.5 µm NMOS (Ms1e, Ms2e) that makes the inner node an
 inverter on the hold node. No device of the clock generator sees more than
-1.41 V at any corner, and every complement is low before its phase rises
-and rises only after its phase has fallen.
+1.41 V at any corner, and every complement rises only after its phase has
+fallen and falls, at mid-rail, no later than its phase rises.
 
 Stress
 ------
@@ -68,9 +68,12 @@ also fell 40 to 53 ps after ph1 rose at tt.
 ph1b is now ``NOR(en1, ph1)`` (the gates of Mb1b and Mb1d moved from ph1e to
 ph1). It rises about 0.2 ns after ph1 falls at tt. To make it fall before ph1
 rises, Mb1c, which pulls ph1b down as soon as en1 rises, went from 6 to
-8 µm, and Mp1a, which lifts ph1, from 64 to 40 µm. ph1b then falls 14 ps
-ahead of ph1 at tt and 20 ps ahead at slow_hot (mid-rail), and no edge is
-sharper than before.
+8 µm, and Mp1a, which lifts ph1, from 64 to 40 µm. At mid-rail ph1b then
+falls 14 ps ahead of ph1 at tt, 40 ps at slow_cold, 20 ps at slow_hot and
+0 to 11 ps at fast_hot, and no edge is sharper than before. The two edges
+still cross near half the supply (0.55 V at tt), so at turn-on the
+bootstrap's M3 and M6 are both partly on for a moment. Separating them
+fully would take a sharper fall of the complement into its 0.6 pF.
 
 Moving the ph1b gates took 0.1 pF of gate off ph1e, so Me1p and Me1n went
 from 24 and 10 µm to 18 and 9 µm to keep its edges. The hold node now rises
@@ -83,11 +86,13 @@ Attempts
 
 Figures of the clockgen deck (non-overlap, early lead, complement skew,
 strobe delay, strobe margin, slowest edge) and the worst voltage across any
-clock generator device. The landed and final rows are ``signoff sim
-signoff/adc.toml clockgen`` and ``signoff sim signoff/adc.toml stress``
-(schematic). The other rows ran the clockgen deck as signoff writes it with
-plain ngspice on a scratch copy of the netlist, and their stress figure is
-the largest terminal difference seen there.
+clock generator device, all on the schematic. The final rows, the rows with both stacks reordered and the stress
+figures marked "stress" are ``signoff sim signoff/adc.toml clockgen`` and
+``signoff sim signoff/adc.toml stress``. The landed stress figures are those
+of the note on bootstrap stress. Every other timing figure comes from the
+clockgen deck as signoff writes it, run with plain ngspice on a scratch copy
+of the netlist, and the stress figures without a mark are the largest
+terminal difference seen in that deck.
 
 ===================================  =========  =====  =====  =====  =====  =====  =====  ============================
 Clock generator                      Corner     Gap    Lead   Skew   Delay  Marg.  Edge   Worst device
@@ -112,7 +117,7 @@ final: Me1p 18 µm, Mp1a 40 µm        tt         0.449  0.318  209    1.144  0.
                                      fast_hot   0.321  0.230  145    1.015  0.183  453    1.407 V (Ms1d ds)
 ===================================  =========  =====  =====  =====  =====  =====  =====  ============================
 
-The landed fast_hot timing is from the clock generator timing note. In the
+The landed fast_hot timing is from the note on clock generator timing. In the
 stress deck the final design's worst device is set by st2 and st1 ringing
 slightly above vdd at fast_hot (Ms1c, Ms1d and their ph2 copies, drain to
 source).
@@ -125,14 +130,15 @@ whole converter (see the note on the complement skew).
 Effect on stage 1
 -----------------
 
-Settle and skew decks, schematic. The landed and trial rows ran the deck as
+Settle and skew decks, schematic: ``settle.error_mv``,
+``settle.cm_excursion_mv`` and ``skew.error_mv`` with its two ramp shifts. The landed and trial rows ran the deck as
 signoff writes it for this branch, with plain ngspice and only the clock
 generator's subcircuit replaced. The final rows are ``signoff sim
 signoff/adc.toml settle`` and ``signoff sim signoff/adc.toml skew``.
 
 =====================================  =========  ==============  ==============  =====================
-Clock generator                        Corner     settle.         settle.cm_      skew.error_mv
-                                                  error_mv        excursion_mv    (rising, falling)
+Clock generator                        Corner     Settling        Common-mode     Skew (mV)
+                                                  error (mV)      excursion (mV)  (rising, falling)
 =====================================  =========  ==============  ==============  =====================
 landed                                 tt         0.0433          538.6           0.396 (+0.38, -0.40)
 landed, ph1b from ph1 only             tt         0.0391          520.0           3.238 (+3.24, -0.87)
