@@ -147,6 +147,7 @@ landed                                 slow_hot   0.404           452.1
 final                                  slow_hot   0.375           436.7           3.184 (+2.27, -3.18)
 final, ph2 NOR PMOS 4 µm (gap 0.54)    tt                                         2.805 (+2.80, -1.92)
 final, ph2 NOR PMOS 3 µm (gap 0.62)    tt                                         3.379 (+3.38, -0.89)
+final, Mb1a and Mb1b 56 µm (lag 147)   tt                                         2.892 (+2.89, -1.08)
 =====================================  =========  ==============  ==============  =====================
 
 The common-mode excursion falls by only 18 mV at tt, because the input
@@ -160,8 +161,12 @@ rises, about 0.5 ns after ph1e falls instead of about 0.2 ns. Half the
 difference of the two ramps, the timing part, is 2.0 mV at tt and 2.7 mV at
 slow_hot, which puts the comparator's instant about 80 to 110 ps away from
 the MDAC's. Widening the non-overlap
-did not bring it back (last two rows), so the overlap of the sampling and
-flip bootstraps is not the cause. The comparator's switch sizes were
+did not bring it back, so the overlap of the sampling and flip bootstraps is
+not the cause, and neither did a complement that lags by 147 ps instead of
+about 200 ps (last three rows, diagnostic only, since the 56 µm pair makes
+the complement's rise sharper than before). The lagging rows all keep a
+timing part near 2 mV, so what matters appears to be whether the complement
+rises before or after its phase falls, not by how much. The comparator's switch sizes were
 balanced against the MDAC's with the landed clock generator (see the note on
 comparator skew), and that balance has to be found again with this
 complement timing.
