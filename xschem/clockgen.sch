@@ -123,7 +123,7 @@ C {lab_pin.sym} 1620 1500 0 1 {name=lMb1a_3 lab=vdd}
 T {series pair for 0.6 pF} 1660 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=Mb1b l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.88p ad=10.88p ps=66.72u pd=66.72u}
 C {lab_pin.sym} 2020 1470 0 1 {name=lMb1b_0 lab=stackb1}
-C {lab_pin.sym} 1980 1500 0 0 {name=lMb1b_1 lab=ph1}
+C {lab_pin.sym} 1980 1500 0 0 {name=lMb1b_1 lab=ph1e}
 C {lab_pin.sym} 2020 1530 0 1 {name=lMb1b_2 lab=ph1b}
 C {lab_pin.sym} 2020 1500 0 1 {name=lMb1b_3 lab=vdd}
 T {ph1 last, next to the output} 2060 1530 0 0 0.2 0.2 {}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 20 1700 0 1 {name=lMb1c_3 lab=vss}
 T {falls with en1, ahead of ph1} 60 1730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1700 0 0 {name=Mb1d l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} 420 1670 0 1 {name=lMb1d_0 lab=ph1b}
-C {lab_pin.sym} 380 1700 0 0 {name=lMb1d_1 lab=ph1}
+C {lab_pin.sym} 380 1700 0 0 {name=lMb1d_1 lab=ph1e}
 C {lab_pin.sym} 420 1730 0 1 {name=lMb1d_2 lab=vss}
 C {lab_pin.sym} 420 1700 0 1 {name=lMb1d_3 lab=vss}
 T {as the other NMOS} 460 1730 0 0 0.2 0.2 {}
@@ -259,7 +259,7 @@ C {lab_pin.sym} 1620 3700 0 1 {name=lMb2a_3 lab=vdd}
 T {series pair for 0.6 pF} 1660 3730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3700 0 0 {name=Mb2b l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.88p ad=10.88p ps=66.72u pd=66.72u}
 C {lab_pin.sym} 2020 3670 0 1 {name=lMb2b_0 lab=stackb2}
-C {lab_pin.sym} 1980 3700 0 0 {name=lMb2b_1 lab=ph2}
+C {lab_pin.sym} 1980 3700 0 0 {name=lMb2b_1 lab=ph2e}
 C {lab_pin.sym} 2020 3730 0 1 {name=lMb2b_2 lab=ph2b}
 C {lab_pin.sym} 2020 3700 0 1 {name=lMb2b_3 lab=vdd}
 T {ph2 last, next to the output} 2060 3730 0 0 0.2 0.2 {}
@@ -271,7 +271,7 @@ C {lab_pin.sym} 20 3900 0 1 {name=lMb2c_3 lab=vss}
 T {falls with en2, ahead of ph2} 60 3930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 3900 0 0 {name=Mb2d l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} 420 3870 0 1 {name=lMb2d_0 lab=ph2b}
-C {lab_pin.sym} 380 3900 0 0 {name=lMb2d_1 lab=ph2}
+C {lab_pin.sym} 380 3900 0 0 {name=lMb2d_1 lab=ph2e}
 C {lab_pin.sym} 420 3930 0 1 {name=lMb2d_2 lab=vss}
 C {lab_pin.sym} 420 3900 0 1 {name=lMb2d_3 lab=vss}
 T {as the other NMOS} 460 3930 0 0 0.2 0.2 {}

@@ -32,6 +32,7 @@ en still high, M3 grounds the bottom plate while M5 still ties the gate to
 the top plate and M4 is on. The bootstrap's input is then shorted to ground
 through M4 and M3 at every turn-off, which takes charge out of stage 1's
 output through its flip switches and out of the converter's input through
-stage 1's sampling bootstraps. ph1b is now ``NOR(en1, ph1)`` and lags the
-fall of ph1 by about 0.2 ns at tt (see the note on clock generator stress
-and complement order).
+stage 1's sampling bootstraps. A complement that lags its phase removes
+the short, but it moved the comparator's skew from 0.4 to 3.2 mV at tt, so
+ph1b stays ``NOR(en1, ph1e)`` (see the note on clock generator stress and
+complement order).

@@ -3,11 +3,12 @@ Clock generator stress and complement order
 
 The clock generator now has 48 transistors. Each phase is ``NAND(en1b,
 hold1b)`` as before, but the NMOS pair is stacked the other way round, ph1b
-is ``NOR(en1, ph1)``, and the strobe's PMOS pair has its hold gate on the
+is still ``NOR(en1, ph1e)``, and the strobe's PMOS pair has its hold gate on the
 vdd side with a 0.5 µm NMOS (Ms1e, Ms2e) that makes the inner node an
 inverter on the hold node. No device of the clock generator sees more than
-1.41 V at any corner, and every complement rises only after its phase has
-fallen and falls, at mid-rail, no later than its phase rises.
+1.41 V at any corner. A complement that rises only after its phase has
+fallen was built and tried, and taken out again because it moved the
+comparator's skew over its limit (below).
 
 Stress
 ------
@@ -65,8 +66,8 @@ M4 stayed on, and the bootstrap's input was shorted to ground through M4 and
 M3 at every turn-off (see the note on the output common-mode drop). ph1b
 also fell 40 to 53 ps after ph1 rose at tt.
 
-ph1b is now ``NOR(en1, ph1)`` (the gates of Mb1b and Mb1d moved from ph1e to
-ph1). It rises about 0.2 ns after ph1 falls at tt. To make it fall before ph1
+The trial took ph1b from ``NOR(en1, ph1)`` (the gates of Mb1b and Mb1d moved
+from ph1e to ph1). It rose about 0.2 ns after ph1 falls at tt. To make it fall before ph1
 rises, Mb1c, which pulls ph1b down as soon as en1 rises, went from 6 to
 8 µm, and Mp1a, which lifts ph1, from 64 to 40 µm. At mid-rail ph1b then
 falls 14 ps ahead of ph1 at tt, 40 ps at slow_cold, 20 ps at slow_hot and
@@ -179,3 +180,25 @@ clock generator reads 1,037 transistors, 255.0 timepoints, 35.8 rejected
 and 1,040 Newton iterations a clock cycle, 1.08 million
 transistor-iterations against 1.03 million with the 46-transistor form and
 the budget of 1.3 million (see the note on whole-converter run time).
+
+Complement kept on the early phase
+----------------------------------
+
+The gates of Mb1b, Mb1d, Mb2b and Mb2d went back to ph1e and ph2e, and every
+other change above was kept (Mb1c 8 µm, Mp1a 40 µm, Me1p 18 µm, the
+reordered stacks, Ms1e and Ms2e). ``signoff sim signoff/adc.toml clockgen``,
+``skew`` and ``stress`` (schematic, with the comparator of 29 transistors):
+
+=========  =====  =====  =====  =====  =====  =====  ===========  ===============
+Corner     Gap    Lead   Skew   Delay  Marg.  Edge   skew.error   Clock generator
+           (ns)   (ns)   (ps)   (ns)   (ns)   (ps)   (mV)         worst device
+=========  =====  =====  =====  =====  =====  =====  ===========  ===============
+tt         0.440  0.321  134    1.170  0.267  505    0.623        1.305 V
+slow_cold  0.684  0.502  204    1.512  0.416  625
+slow_hot   0.690  0.504  201    1.875  0.415  759    1.797
+fast_hot   0.314  0.231  100    1.034  0.190  453                 1.407 V
+=========  =====  =====  =====  =====  =====  =====  ===========  ===============
+
+The complement leads its phase again (by the skew column), so the short of
+the bootstraps' inputs at turn-off stays. It is one cause of the output
+common-mode drop and is listed with that row.

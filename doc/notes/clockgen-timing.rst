@@ -25,9 +25,11 @@ all start from the same edge.
   with ph1e and falls only once ``hold1b`` has risen, which gives the early
   lead. The hold gate of its NMOS pair sits at vss, so the rise of ph1
   does not kick ``hold1b``.
-- ph1b is ``NOR(en1, ph1)``. It falls as soon as en1 rises, ahead of ph1,
-  and rises only after ph1 has fallen, so no bootstrap sees en and enb high
-  together.
+- ph1b is ``NOR(en1, ph1e)``. It falls as soon as en1 rises and rises with
+  the fall of ph1e, about 0.13 ns ahead of the fall of ph1 at tt. A
+  complement that rises only after ph1 has fallen moved the comparator's
+  skew over its limit, so it was not kept (see the note on clock generator
+  stress and complement order).
 - st2 is ``NOR(en1b, hold1b)``, with the hold gate at vdd and a small NMOS
   that makes the inner node an inverter on ``hold1b``. It rises once
   ``hold1b`` has fallen, which sets the strobe delay, and falls with
