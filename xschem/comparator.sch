@@ -201,6 +201,18 @@ C {lab_pin.sym} 1180 1800 0 0 {name=l114 lab=q}
 C {lab_pin.sym} 1220 1830 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 1220 1800 0 1 {name=l116 lab=vss}
 T {matches M27} 1260 1830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1800 0 0 {name=M30 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1620 1770 0 1 {name=l201 lab=vdd}
+C {lab_pin.sym} 1580 1800 0 0 {name=l202 lab=qb}
+C {lab_pin.sym} 1620 1830 0 1 {name=l203 lab=q}
+C {lab_pin.sym} 1620 1800 0 1 {name=l204 lab=vdd}
+T {weak keeper of a high q, overridden by M27} 1660 1830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1800 0 0 {name=M31 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 2020 1770 0 1 {name=l205 lab=vdd}
+C {lab_pin.sym} 1980 1800 0 0 {name=l206 lab=q}
+C {lab_pin.sym} 2020 1830 0 1 {name=l207 lab=qb}
+C {lab_pin.sym} 2020 1800 0 1 {name=l208 lab=vdd}
+T {matches M30} 2060 1830 0 0 0.2 0.2 {}
 T {level-shift capacitors} -20 2020 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=C1 model=cap_cmim w=7.3e-6 l=7.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2070 0 1 {name=l117 lab=gatep}
