@@ -177,19 +177,19 @@ C {lab_pin.sym} 1220 1530 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 1220 1500 0 1 {name=l100 lab=vss}
 T {matches M23} 1260 1530 0 0 0.2 0.2 {}
 T {capture for the logic} -20 1720 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=M26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 20 1770 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} -20 1800 0 0 {name=l102 lab=gpp}
 C {lab_pin.sym} 20 1830 0 1 {name=l103 lab=q}
 C {lab_pin.sym} 20 1800 0 1 {name=l104 lab=vdd}
-T {sets q on an active gpp, overriding M27} 60 1830 0 0 0.2 0.2 {}
+T {sets q on an active gpp, overriding M27; 0.5u, since its overlap lifted q past the supply as gpp rose} 60 1830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1800 0 0 {name=M27 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 420 1770 0 1 {name=l105 lab=q}
 C {lab_pin.sym} 380 1800 0 0 {name=l106 lab=qb}
 C {lab_pin.sym} 420 1830 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 420 1800 0 1 {name=l108 lab=vss}
 T {weak keeper of a low q, overridden by M26} 460 1830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1800 0 0 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1800 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 820 1770 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 780 1800 0 0 {name=l110 lab=gpn}
 C {lab_pin.sym} 820 1830 0 1 {name=l111 lab=qb}
