@@ -1,5 +1,5 @@
 Output common-mode drop at the end of the amplify phase
-======================================================
+=======================================================
 
 Stage 1's outputs leave the amplify phase near vcm and, within 0.2 ns of the
 rise of ph2b, fall by about 0.4 V together. The common-mode loop cannot

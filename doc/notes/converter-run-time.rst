@@ -46,6 +46,9 @@ same, gear, step 0.4 ns at most   1,035  352.8       66.2       1,274       13.1
 same, trap                        1,035  188.4       33.4       864         7.6     0.89 M
 same, trap, step 0.4 ns (built)   1,035  250.6       33.6       996         12.6    1.03 M
 48-transistor clock generator     1,037  255.0       35.8       1,040       15.4    1.08 M
+bootstrap 400 fF + 54 fF (alone)  1,035                                             1.11 M
+capture-latch keepers, clock      1,057  255.0       36.6       995         14.8    1.05 M
+generator, bootstraps (built)
 ================================  =====  ==========  =========  ==========  ======  ==========
 
 Every row is ``make speed`` at tt with two to eight other simulations

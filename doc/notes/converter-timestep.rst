@@ -147,3 +147,37 @@ Trap with the 0.4 ns step costs 996 Newton iterations a cycle at tt against
 1,132 for gear with no bound (converter run-time note). The figures the
 benches gave at every corner after the change are in the README, from the
 CI run named there.
+
+The stop of sine piece 5
+------------------------
+
+Sine piece 5 at tt stopped with trap at 0.4 ns at 904.242 ns in every run
+of the eight-piece sine, and ran again with trap at 0.3 ns. Its CI deck was
+run again alone, cut at 950 ns (schematic, tt, local runs of commit
+7ef6480, 300 to 345 CPU s each), with every node saved from 895 ns.
+
+At the stop the even stages' strobe st2 rises, the final comparator's
+capture latch has just flipped, and stage 2's capture output d2 is falling
+through the logic's bridge threshold of vdd/2 (0.578 V at the last accepted
+point). Before that d2 and five more capture outputs sat at 1.31 to 1.32 V
+with the supply at 1.2 V: the capture latch pulls its high side up only
+while a DAC drive is active, so between decisions that node is held by
+charge alone, and the reset edge of the drive couples it above the rail.
+ngspice names no node, and the last timepoint took 1,313 iterations.
+
+=================================================  ===========================
+Deck, one change, cut at 910 ns                    Result
+=================================================  ===========================
+unchanged                                          stops at 904.242 ns
+no bridges and no d_cosim                          runs to 910 ns
+bridges kept, d_cosim removed                      stops at 904.242 ns
+capture latch with two weak PMOS keepers           runs to 910 ns
+=================================================  ===========================
+
+So the stop needs the bridges, not the logic behind them, and it goes away
+when the bridged node is driven from both rails. A single change can move
+a stop of this kind by chance, so the trial alone proves little; the
+keepers are kept because the capture latch is meant to hold its decision
+for a whole period, which a node above the supply held by charge does not
+do at any temperature. The comparator's capture latch is now static (two
+weak PMOS keepers cross-coupled above its NMOS keepers).

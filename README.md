@@ -22,7 +22,10 @@ OTA nor matched capacitors.
 Each comparator holds its input on its own level-shift capacitors at the
 same early-phase edge as its MDAC, and fires its latch later inside the
 amplify phase, so its decision drives the DAC switches directly and never
-acts on the previous sample.
+acts on the previous sample. Its capture latch, which holds the decision
+for the logic, is static. No thin-oxide device of stage 1 or the clock
+generator sees more than 1.45 V at the specification's corners (stress
+bench).
 
 ## Results
 
@@ -97,7 +100,7 @@ Python 3 with numpy and pytest, and the sign-off command `signoff`, which
 judges every row of the specification.
 
 Run the whole converter at the typical corner, a 256-sample sine through
-every transistor and the logic (the main job: nine ngspice runs side by side,
+every transistor and the logic (the main job: five ngspice runs side by side,
 about half an hour on an 8-core machine):
 
     make all && signoff sim signoff/adc.toml sine --corner tt
@@ -113,7 +116,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 Other targets: `make speed` prints the cost of one whole-converter clock
 cycle from ngspice's own statistics, `make synth` the logic's flops and
 cells, and `make gain`, `make convert CORNER=slow_hot` and `make sine` run
-one whole-converter bench.
+one whole-converter bench. `make crossings` runs the block benches and the
+convert bench's staircase at the crossings of the supply, temperature and
+process ranges (`benches/crossings.toml`, not part of CI); its figures are
+in doc/crossings.rst.
 
 ## Layout of the repository
 
