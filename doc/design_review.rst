@@ -291,8 +291,9 @@ the cases of a later review of the plan, which was done by reading alone.
      - Sine piece 5 at tt stopped on a timestep too small in every CI run
        and ran again on the critical path.
      - medium
-     - The stop needed the logic's bridges on a capture-latch output that
-       floated above the supply; the capture latch is now static
+     - Not fixed. That stop needed the logic's bridges on a capture-latch
+       output that floated above the supply, and the capture latch is now
+       static, but in the next CI run two convert pieces stopped instead
        (``doc/notes/converter-timestep.rst``). The rerun stays as a guard.
      - pieces_rerun of the gain, convert and sine benches in CI, and the
        CI wall time.

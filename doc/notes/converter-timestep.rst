@@ -181,3 +181,13 @@ keepers are kept because the capture latch is meant to hold its decision
 for a whole period, which a node above the supply held by charge does not
 do at any temperature. The comparator's capture latch is now static (two
 weak PMOS keepers cross-coupled above its NMOS keepers).
+
+The CI run of commit 81a5962, with the static capture latch, still had two
+pieces stop with trap at 0.4 ns, both cause unrecorded: the convert
+staircase at fast_hot (at 2.404 µs, through with trap at 0.3 ns) and the
+convert ramp piece 1 at tt (at 80.9 ns, still in the supply ramp, then at
+1.604 µs with trap at 0.3 ns, through with gear at 0.2 ns). The four sine
+pieces at tt and every other piece ran through. So the static latch
+removed the stop of the sine piece that it was tried on, but not the kind
+of stop, and pieces_rerun is not yet 0. The cause of these stops is still
+open.

@@ -30,36 +30,36 @@ bench).
 ## Results
 
 Figures of the CI run of `signoff run signoff/adc.toml` on a clean clone
-(commit 370b1b3, 40 minutes for the specification's benches and 43 for the
-whole of CI on 8 cores). "Schematic" means the xschem leaf cells and the
-SPICE levels above them, simulated with ngspice on the kit's models;
-"transistors" means the whole converter so simulated, with the logic through
-d_cosim. A row marked pending is listed in `signoff/pending` with its
-reason. One of the 25 whole-converter runs (sine piece 5 at tt) stopped
-on a timestep too small with the first integration and ran again with the
-second (doc/notes/converter-timestep.rst).
+with an empty HOME (commit 81a5962; 71 minutes wall for the whole of CI on 8 cores, 464.6 minutes user and 1.3 minutes system time). "Schematic" means the xschem
+leaf cells and the SPICE levels above them, simulated with ngspice on the
+kit's models; "transistors" means the whole converter so simulated, with the
+logic through d_cosim. A row marked pending is listed in `signoff/pending`
+with its reason. Two of the 21 whole-converter runs stopped on a timestep
+too small and ran again (convert staircase at fast_hot, convert ramp piece 1
+at tt; doc/notes/converter-timestep.rst). The rows below the gap are the
+project's own, from the plan.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | From |
 |---|---|---|---|---|---|---|
-| gain_stage1 | ≥ 1.72 and ≤ 1.82 | 1.780 | 1.779 | 1.773 | 1.781 | schematic |
-| gain_stage2 | ≥ 1.72 and ≤ 1.82 | 1.782 | 1.779 | 1.772 | 1.781 | schematic |
-| gain_stage3 | ≥ 1.72 and ≤ 1.82 | 1.776 | 1.770 | 1.751 | 1.777 | schematic |
-| gain_stage4 | ≥ 1.72 and ≤ 1.82 | 1.774 | 1.765 | 1.739 | 1.776 | schematic |
-| gain_stage5 | ≥ 1.72 and ≤ 1.82 | 1.774 | 1.763 | 1.738 | 1.776 | schematic |
-| gain_stage6 | ≥ 1.72 and ≤ 1.82 | 1.776 | 1.769 | 1.739 | 1.778 | schematic |
-| gain_stage7 | ≥ 1.72 and ≤ 1.82 | 1.774 | 1.767 | 1.740 | 1.776 | schematic |
-| gain_stage8 | ≥ 1.72 and ≤ 1.82 | 1.775 | 1.766 | 1.742 | 1.776 | schematic |
-| gain_stage9 | ≥ 1.72 and ≤ 1.82 | 1.777 | 1.771 | 1.748 | 1.778 | schematic |
-| settling_stage1 | ≤ 1.4 mV | 0.038 | 0.104 | 0.354 | 0.0015 | schematic |
-| comparator_offset_sigma (pending) | ≤ 4 mV | 6.679 | 5.229 | 5.204 | 8.316 | schematic mismatch |
-| comparator_skew | ≤ 3 mV | 0.643 | 1.315 | 1.011 | 0.959 | schematic |
+| gain_stage1 | ≥ 1.72 and ≤ 1.82 | 1.781 | 1.779 | 1.774 | 1.781 | schematic |
+| gain_stage2 | ≥ 1.72 and ≤ 1.82 | 1.782 | 1.779 | 1.771 | 1.768 | schematic |
+| gain_stage3 | ≥ 1.72 and ≤ 1.82 | 1.777 | 1.769 | 1.750 | 1.765 | schematic |
+| gain_stage4 | ≥ 1.72 and ≤ 1.82 | 1.775 | 1.764 | 1.738 | 1.755 | schematic |
+| gain_stage5 | ≥ 1.72 and ≤ 1.82 | 1.774 | 1.762 | 1.736 | 1.752 | schematic |
+| gain_stage6 | ≥ 1.72 and ≤ 1.82 | 1.776 | 1.768 | 1.737 | 1.756 | schematic |
+| gain_stage7 | ≥ 1.72 and ≤ 1.82 | 1.775 | 1.766 | 1.738 | 1.750 | schematic |
+| gain_stage8 | ≥ 1.72 and ≤ 1.82 | 1.774 | 1.765 | 1.739 | 1.752 | schematic |
+| gain_stage9 | ≥ 1.72 and ≤ 1.82 | 1.777 | 1.770 | 1.746 | 1.749 | schematic |
+| settling_stage1 | ≤ 1.4 mV | 0.022 | 0.117 | 0.373 | 0.015 | schematic |
+| comparator_offset_sigma (pending) | ≤ 4 mV | 6.093 | 5.603 | 5.014 | 7.518 | schematic mismatch |
+| comparator_skew | ≤ 3 mV | 0.628 | 0.789 | 2.330 | 1.126 | schematic |
 | ramp_dnl (pending) | ≤ 0.9 LSB |  |  |  |  | transistors |
 | ramp_missing_codes (pending) | ≤ 0 |  |  |  |  | transistors |
 | model_agreement (pending) | ≤ 1 LSB |  |  |  |  | model against transistors |
-| function_corners | ≤ 1.5 LSB | 0.463 | 0.456 | 0.471 | 0.463 | transistors |
-| function_typical | ≥ 47 dB | 47.98 |  |  |  | transistors |
-| power | ≤ 3 mW | 1.908 |  |  |  | transistors |
-| startup | ≤ 30 mV | 11.52 | 12.56 | 13.61 | 8.877 | transistors |
+| function_corners | ≤ 1.5 LSB | 0.463 | 0.839 | 0.832 | 0.778 | transistors |
+| function_typical | ≥ 47 dB | 48.07 |  |  |  | transistors |
+| power | ≤ 3 mW | 1.985 |  |  |  | transistors |
+| startup | ≤ 30 mV | 12.88 | 12.36 | 14.03 | 11.19 | transistors |
 | stability_dm | ≥ 60 deg | 79.89 | 83.12 | 83.12 | 78.10 | schematic |
 | stability_cm | ≥ 45 deg | 80.19 | 62.07 | 75.27 | 82.17 | schematic |
 | stability_boost | ≥ 45 deg | 53.32 | 51.64 | 56.17 | 54.38 | schematic |
@@ -70,20 +70,26 @@ second (doc/notes/converter-timestep.rst).
 | flow_setup (pending) | ≥ 0 ns |  |  |  |  | flow |
 | flow_hold (pending) | ≥ 0 ns |  |  |  |  | flow |
 | flow_violations (pending) | ≤ 0 |  |  |  |  | flow |
+| | | | | | | |
+| stress | ≤ 1.45 V | 1.335 | 1.299 | 1.238 | 1.441 | schematic |
+| cm_excursion (pending) | ≤ 30 mV | 537.5 | 451.3 | 450.8 | 599.6 | schematic |
+| comparator_memory (pending) | ≤ 0.3 mV |  |  |  |  | schematic |
 
 More figures of the same run:
 
 | Figure | tt | slow_cold | slow_hot | fast_hot | Run |
 |---|---|---|---|---|---|
-| convert.dnl_characterised_lsb, ramp corrected with characterised gaps | 0.430 | 0.430 | 0.395 | 0.424 | convert bench |
+| convert.dnl_characterised_lsb, ramp corrected with characterised gaps | 0.430 | 0.430 | 0.395 | 0.205 | convert bench |
 | convert.missing_codes_characterised | 0 | 0 | 0 | 0 | convert bench |
-| sine.sfdr_db | 62.8 | | | | sine bench |
-| pieces_rerun (gain, convert, sine) | 0, 0, 1 | 0, 0 | 0, 0 | 0, 0 | gain, convert and sine benches |
+| convert.power_mw | 1.985 | 1.618 | 1.715 | 2.394 | convert bench |
+| sine.sfdr_db | 62.3 | | | | sine bench |
+| pieces_rerun (gain, convert, sine) | 0, 1, 0 | 0, 0 | 0, 0 | 0, 1 | gain, convert and sine benches |
 
 The logic synthesises to 939 flops and 14,093 cells (`make synth`, Yosys
-with the kit's typical cells). The whole converter holds 1,035 transistors
-and costs 996 Newton iterations a clock cycle at tt, 1.03 million
-transistor-iterations (`make speed`, doc/notes/converter-run-time.rst). The
+with the kit's typical cells). The whole converter holds 1,057 transistors
+and costs 995 Newton iterations a clock cycle at tt, 1.05 million
+transistor-iterations (`make speed` on commit d137468,
+doc/notes/converter-run-time.rst). The
 whole-converter decks integrate with the trapezoidal rule and a largest step
 of 0.4 ns; a piece that stops on a timestep too small runs again with trap at
 0.3 ns and then with gear at 0.2 ns, and each bench prints how many pieces
