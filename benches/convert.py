@@ -60,7 +60,7 @@ def startup_error_mv(data, samples, index):
     return 1e3 * max(common_mode_errors(data, [samples["instants"][k][index] for k in range(1, 10)]))
 
 
-def main(ramp=True):
+def main(with_ramp=True):
     corner = Corner()
 
     # The staircase also characterises the stages, so its run and the ramp's
@@ -69,7 +69,7 @@ def main(ramp=True):
     count = STAIR_LEVELS * STAIR_HOLD
     decks = {"staircase": deck(corner, stairs, CLOCK_DELAY_NS + (STAIR_FIRST + count + DRAIN) * PERIOD_NS,
                                supply_ramp_ns=RAMP_UP_NS)}
-    for piece in range(RAMP_PIECES if ramp else 0):
+    for piece in range(RAMP_PIECES if with_ramp else 0):
         points, share = ramp_piece(piece)
         decks[f"ramp{piece}"] = deck(corner, points, CLOCK_DELAY_NS + (WARM_UP + share + DRAIN) * PERIOD_NS)
     folders = run_all(corner, decks)
@@ -100,7 +100,7 @@ def main(ramp=True):
         print_figure("power_mw", power_mw(data, corner.vdd, start, stop))
     except ValueError as error:
         raise BenchError(f"power: {error}") from None
-    if not ramp:
+    if not with_ramp:
         return
 
     ramp = [run_codes(corner, folders[f"ramp{piece}"], WARM_UP, RAMP_POINTS // RAMP_PIECES, gaps)[1]
@@ -116,6 +116,6 @@ if __name__ == "__main__":
     if sys.argv[1:] not in ([], ["staircase"]):
         sys.exit(f"convert: unknown arguments {sys.argv[1:]}")
     try:
-        main(ramp=sys.argv[1:] != ["staircase"])
+        main(with_ramp=sys.argv[1:] != ["staircase"])
     except BenchError as error:
         sys.exit(f"convert: {error}")
