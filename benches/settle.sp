@@ -49,7 +49,9 @@ set cmfastv = $&cmfast
 
 * Common-mode excursion after start-up: stage 1's outputs from the fall of
 * ph2e that ends amplify phases 6 to 9 (stage 2 has taken the residue) to the
-* fall of ph1 that ends the next sampling phase, in both runs
+* fall of ph1 that ends the next sampling phase. The slow-clock run is the
+* same circuit with the same clock until the tenth sample, so it is not read
+* again.
 let distance = abs(common)
 let excursion = 0
 let windows = 0
@@ -81,28 +83,13 @@ meas tran slow find residue at=tslow
 let tcm = tslow - 0.5n
 meas tran cmslow find common at=$&tcm
 
-let distance = abs(common)
 let excursion = $excursionv
 let windows = $windowsv
-foreach td 297 347 397 447
-  let sa$td = -1
-  let sb$td = -1
-  meas tran sa$td when v(ph2e)=$threshold fall=1 td={$td}n
-  let ta = sa$td
-  meas tran sb$td when v(ph1)=$threshold fall=1 td=$&ta
-  let tb = sb$td
-  if ta > 0 & tb > ta
-    meas tran sp$td max distance from=$&ta to=$&tb
-    let peak = sp$td
-    let excursion = max(excursion, peak)
-    let windows = windows + 1
-  end
-end
-if windows = 8
+if windows = 4
   let cm_excursion_mv = 1000*excursion
   echo "cm_excursion_mv = $&cm_excursion_mv"
 else
-  echo "settle: only $&windows of 8 common-mode windows found"
+  echo "settle: only $&windows of 4 common-mode windows found"
 end
 
 let cm_mv = 1000*abs($cmfastv)
