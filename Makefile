@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl synth test gain sine convert speed crossings ron clean
+.PHONY: all netlists rtl synth test sine convert speed crossings ron clean
 
 RTL := rtl/pipe_align.sv rtl/gap_correct.sv rtl/gap_estimator.sv rtl/pipe_digital.sv
 
@@ -66,9 +66,6 @@ test: all synth
 
 # whole-converter benches one at a time: make convert CORNER=slow_hot
 CORNER ?= tt
-
-gain: all
-	signoff sim signoff/adc.toml gain --corner $(CORNER)
 
 sine: all
 	signoff sim signoff/adc.toml sine --corner tt

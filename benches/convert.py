@@ -1,5 +1,8 @@
 """convert: the whole converter on transistors from a supply ramp, through a
-full-scale staircase and a slow ramp across the first decision boundary."""
+full-scale staircase and a slow ramp across the first decision boundary. The
+staircase is the pipe's one characterisation at the corner: it fits every
+stage's gain, DAC step and offset in place, which give the gain rows and the
+gaps that correct the codes."""
 
 import sys
 from pathlib import Path
@@ -88,6 +91,11 @@ def main(with_ramp=True):
                   for k in range(9)]
     except ValueError as error:
         raise BenchError(f"characterisation on the staircase: {error}") from None
+    for k, stage in enumerate(stages, start=1):
+        print_figure(f"gain_stage{k}", stage["gain"])
+    for k, stage in enumerate(stages, start=1):
+        print_figure(f"offset{k}_mv", 1e3 * stage["offset"])
+        print_figure(f"fit_residual{k}_mv", 1e3 * stage["residual"])
     gaps = gaps_of(stages)
     print_figure("gap1_raw", gaps[0])
 

@@ -1,4 +1,4 @@
-"""Whole-converter runs in ngspice, shared by the gain, convert and sine benches."""
+"""Whole-converter runs in ngspice, shared by the convert and sine benches."""
 
 import os
 import subprocess

@@ -38,8 +38,8 @@ the cases of a later review of the plan, which was done by reading alone.
      - medium
      - Fixed gaps at the middle of the corner gain spread, 55 dB shared OTA,
        estimator within ±0.16 raw unit.
-     - The gain bench at every corner (rows gain_stage1 to gain_stage9); the
-       ramp DNL of the convert bench.
+     - The convert bench's staircase at every corner (rows gain_stage1 to
+       gain_stage9); the ramp DNL of the convert bench.
    * - DR4
      - The span recursion used 1 + Δ/0.8 V where it needs G, which left gaps
        2.65 raw units short in stage 1.
@@ -68,7 +68,7 @@ the cases of a later review of the plan, which was done by reading alone.
      - Bootstrapped sampling, flip and output-reset switches, PMOS to vrefp,
        NMOS to vrefn and vcmi, CMFB switches sized for slow_cold.
      - The on-resistance run of ``doc/switch_on_resistance.rst``; the settle
-       and gain benches at slow_cold.
+       and convert benches at slow_cold.
    * - DR8
      - Stage 9's light load leaves the shared OTA with about 30° of phase
        margin.
@@ -143,7 +143,7 @@ the cases of a later review of the plan, which was done by reading alone.
      - Sparse 1.3 in the whole-converter decks, one sampling bootstrap a
        side, a comparator of at most 30 transistors with no bootstraps or
        delay line of its own, and a clock generator of half the devices.
-     - ``make speed`` (``doc/notes/converter-run-time.rst``) and the gain,
+     - ``make speed`` (``doc/notes/converter-run-time.rst``) and the
        convert and sine benches inside ``signoff run``.
    * - R3-4
      - A late decision reached the DAC, and the NAND SR latch could turn on
@@ -174,7 +174,7 @@ the cases of a later review of the plan, which was done by reading alone.
      - The README's main command ended in SIGNOFF ERROR: adc.toml had no
        sine bench.
      - low
-     - The gain, convert and sine benches are in ``signoff/adc.toml``.
+     - The convert and sine benches are in ``signoff/adc.toml``.
      - The README command, run on a clean clone.
    * - R3-8
      - The gain-boost loops and the sampling-phase common-mode loop had no
@@ -286,7 +286,7 @@ the cases of a later review of the plan, which was done by reading alone.
      - low
      - None: at the end of the amplify phase the references are within
        0.044 mV, and the 10 Ω stands for the reference buffer.
-     - The gain and convert benches at every corner.
+     - The convert bench at every corner.
    * - R4-6
      - Sine piece 5 at tt stopped on a timestep too small in every CI run
        and ran again on the critical path.
@@ -295,7 +295,7 @@ the cases of a later review of the plan, which was done by reading alone.
        output that floated above the supply, and the capture latch is now
        static, but in the next CI run two convert pieces stopped instead
        (``doc/notes/converter-timestep.rst``). The rerun stays as a guard.
-     - pieces_rerun of the gain, convert and sine benches in CI, and the
+     - pieces_rerun of the convert and sine benches in CI, and the
        CI wall time.
    * - R4-7
      - Stage 1's estimator held almost every block on a photograph, with a

@@ -21,9 +21,9 @@ nearest 1/64.
 The design gaps, which a reset loads, are those of flip-around stages with
 C1:C2 = 11:14 and β = 0.52 on the OTA gain that the plan budgets (50 dB in
 stages 1 and 2, 55 dB after). The loop factor F then gives G = 1.775 in
-stages 1 and 2 and 1.780 after. No characterised gain exists yet, and once the
-gain bench has run at every corner the values should move to the middle of
-its spread. Compared with gaps worked out with F = 1 at G = 1.775 they sit
+stages 1 and 2 and 1.780 after. They have not yet moved to the middle of the
+spread of the characterised gains, which the convert bench fits at every
+corner. Compared with gaps worked out with F = 1 at G = 1.775 they sit
 4.0, 2.3, 1.3 and 0.6 raw units lower in stages 1 to 4.
 
 =====  ===========  ==============

@@ -121,11 +121,12 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 
 Other targets: `make speed` prints the cost of one whole-converter clock
 cycle from ngspice's own statistics, `make synth` the logic's flops and
-cells, and `make gain`, `make convert CORNER=slow_hot` and `make sine` run
-one whole-converter bench. `make crossings` runs the block benches and the
-convert bench's staircase at the crossings of the supply, temperature and
-process ranges (`benches/crossings.toml`, not part of CI); its figures are
-in doc/crossings.rst.
+cells, and `make convert CORNER=slow_hot` and `make sine` run one
+whole-converter bench; the convert bench's staircase also fits every
+stage's gain, offset and fit residual in place. `make crossings` runs the
+block benches and the convert bench's staircase at the crossings of the
+supply, temperature and process ranges (`benches/crossings.toml`, not
+part of CI); its figures are in doc/crossings.rst.
 
 ## Layout of the repository
 
