@@ -359,3 +359,20 @@ the cases of a later review of the plan, which was done by reading alone.
      - stage1.toml lists only the drawn stage 1; its level carries no wire
        capacitors.
      - Not built yet: listed in signoff/pending under stage1_layout.
+
+.. list-table:: Review of the converter at 8fc0202
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-2
+     - The stress deck's samples sit near ±0.178 V, so stage 1's residue
+       stays near mid-scale.
+     - high
+     - Not built yet.
+     - Listed in signoff/pending under stress_full_range: a full-range
+       input fails the stress row at fast_hot.

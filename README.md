@@ -23,9 +23,9 @@ Each comparator holds its input on its own level-shift capacitors at the
 same early-phase edge as its MDAC, and fires its latch later inside the
 amplify phase, so its decision drives the DAC switches directly and never
 acts on the previous sample. Its capture latch, which holds the decision
-for the logic, is static. No thin-oxide device of stage 1 or the clock
-generator sees more than 1.45 V at the specification's corners (stress
-bench).
+for the logic, is static. The stress bench's input stays near mid-scale;
+with a full-range input, stage 1's comparator preamp loads see more than
+1.45 V at fast_hot, which fails the stress row.
 
 ## Results
 
@@ -63,7 +63,7 @@ project's own, from the plan.
 | stability_dm | ≥ 60 deg | 79.89 | 83.12 | 83.12 | 78.10 | schematic |
 | stability_cm | ≥ 45 deg | 80.19 | 62.07 | 75.27 | 82.17 | schematic |
 | stability_boost | ≥ 45 deg | 53.32 | 51.64 | 56.17 | 54.38 | schematic |
-| sndr (pending) | ≥ 47 dB |  |  |  |  | model |
+| sndr (pending; fails on transistors at slow_hot) | ≥ 47 dB |  |  |  |  | model |
 | sfdr (stretch) | ≥ 60 dB |  |  |  |  | model |
 | logic_bench | ≤ 0 | 0 |  |  |  | logic (Icarus, Verilator) |
 | logic_reset | ≤ 0 | 0 |  |  |  | logic (Icarus) |
@@ -71,7 +71,7 @@ project's own, from the plan.
 | flow_hold (pending) | ≥ 0 ns |  |  |  |  | flow |
 | flow_violations (pending) | ≤ 0 |  |  |  |  | flow |
 | | | | | | | |
-| stress | ≤ 1.45 V | 1.335 | 1.299 | 1.238 | 1.441 | schematic |
+| stress (mid-scale input; fails at fast_hot with a full-range input) | ≤ 1.45 V | 1.335 | 1.299 | 1.238 | 1.441 | schematic |
 | cm_excursion (pending) | ≤ 30 mV | 537.5 | 451.3 | 450.8 | 599.6 | schematic |
 | comparator_memory (pending) | ≤ 0.3 mV |  |  |  |  | schematic |
 
