@@ -30,26 +30,29 @@ with a full-range input, stage 1's comparator preamp loads see more than
 ## Results
 
 Figures of the CI run of `signoff run signoff/adc.toml` on a clean clone
-with an empty HOME (commit 81a5962; 71 minutes wall for the whole of CI on 8 cores, 464.6 minutes user and 1.3 minutes system time). "Schematic" means the xschem
+with an empty HOME (commit c2bf00c; 34 minutes wall for the whole of CI on
+8 cores, 239.4 minutes user and 0.7 minutes system time, on one of the
+faster machines). "Schematic" means the xschem
 leaf cells and the SPICE levels above them, simulated with ngspice on the
 kit's models; "transistors" means the whole converter so simulated, with the
 logic through d_cosim. A row marked pending is listed in `signoff/pending`
-with its reason. Two of the 21 whole-converter runs stopped on a timestep
-too small and ran again (convert staircase at fast_hot, convert ramp piece 1
-at tt; doc/notes/converter-timestep.rst). The rows below the gap are the
+with its reason. Two of the 17 whole-converter runs stopped on a timestep
+too small and ran again (convert staircase at fast_hot; convert ramp piece 1
+at tt, which stopped again at 0.3 ns and finished with gear;
+doc/notes/converter-timestep.rst). The rows below the gap are the
 project's own, from the plan.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | From |
 |---|---|---|---|---|---|---|
-| gain_stage1 | ≥ 1.72 and ≤ 1.82 | 1.781 | 1.779 | 1.774 | 1.781 | schematic |
-| gain_stage2 | ≥ 1.72 and ≤ 1.82 | 1.782 | 1.779 | 1.771 | 1.768 | schematic |
-| gain_stage3 | ≥ 1.72 and ≤ 1.82 | 1.777 | 1.769 | 1.750 | 1.765 | schematic |
-| gain_stage4 | ≥ 1.72 and ≤ 1.82 | 1.775 | 1.764 | 1.738 | 1.755 | schematic |
-| gain_stage5 | ≥ 1.72 and ≤ 1.82 | 1.774 | 1.762 | 1.736 | 1.752 | schematic |
-| gain_stage6 | ≥ 1.72 and ≤ 1.82 | 1.776 | 1.768 | 1.737 | 1.756 | schematic |
-| gain_stage7 | ≥ 1.72 and ≤ 1.82 | 1.775 | 1.766 | 1.738 | 1.750 | schematic |
-| gain_stage8 | ≥ 1.72 and ≤ 1.82 | 1.774 | 1.765 | 1.739 | 1.752 | schematic |
-| gain_stage9 | ≥ 1.72 and ≤ 1.82 | 1.777 | 1.770 | 1.746 | 1.749 | schematic |
+| gain_stage1 | ≥ 1.72 and ≤ 1.82 | 1.781 | 1.780 | 1.774 | 1.781 | transistors |
+| gain_stage2 | ≥ 1.72 and ≤ 1.82 | 1.782 | 1.780 | 1.772 | 1.768 | transistors |
+| gain_stage3 | ≥ 1.72 and ≤ 1.82 | 1.777 | 1.769 | 1.750 | 1.766 | transistors |
+| gain_stage4 | ≥ 1.72 and ≤ 1.82 | 1.777 | 1.769 | 1.750 | 1.755 | transistors |
+| gain_stage5 | ≥ 1.72 and ≤ 1.82 | 1.777 | 1.770 | 1.750 | 1.752 | transistors |
+| gain_stage6 | ≥ 1.72 and ≤ 1.82 | 1.776 | 1.769 | 1.746 | 1.751 | transistors |
+| gain_stage7 | ≥ 1.72 and ≤ 1.82 | 1.774 | 1.765 | 1.738 | 1.749 | transistors |
+| gain_stage8 | ≥ 1.72 and ≤ 1.82 | 1.776 | 1.768 | 1.746 | 1.754 | transistors |
+| gain_stage9 | ≥ 1.72 and ≤ 1.82 | 1.778 | 1.773 | 1.750 | 1.750 | transistors |
 | settling_stage1 | ≤ 1.4 mV | 0.022 | 0.117 | 0.373 | 0.015 | schematic |
 | comparator_offset_sigma (pending) | ≤ 4 mV | 6.093 | 5.603 | 5.014 | 7.518 | schematic mismatch |
 | comparator_skew | ≤ 3 mV | 0.628 | 0.789 | 2.330 | 1.126 | schematic |
@@ -83,7 +86,8 @@ More figures of the same run:
 | convert.missing_codes_characterised | 0 | 0 | 0 | 0 | convert bench |
 | convert.power_mw | 1.985 | 1.618 | 1.715 | 2.394 | convert bench |
 | sine.sfdr_db | 62.3 | | | | sine bench |
-| pieces_rerun (gain, convert, sine) | 0, 1, 0 | 0, 0 | 0, 0 | 0, 1 | gain, convert and sine benches |
+| convert.fit_residualK_mv, largest of the nine stages, at the stage's output | 0.724 | 1.865 | 3.666 | 1.491 | convert bench |
+| pieces_rerun (convert, sine) | 1, 0 | 0 | 0 | 1 | convert and sine benches |
 
 The logic synthesises to 939 flops and 14,093 cells (`make synth`, Yosys
 with the kit's typical cells). The whole converter holds 1,057 transistors
