@@ -27,16 +27,20 @@ def held_deck(corner):
     return deck(corner, held_levels(inputs, 0), stop, cosim=False)
 
 
-def fit_folder(corner, folder):
-    """Stage fits from a finished held-input run."""
-    data = read_data(folder / "run.dat")
-    samples = pipe_samples(data, corner.vdd, LEVELS, first=START_SAMPLES)
-    check_started(data, samples, corner.vdd)
+def fit_stages(data, samples, vdd, what="characterisation"):
+    """Stage fits of all nine MDACs from samples read off a started pipe."""
+    check_started(data, samples, vdd)
     try:
         return [fit_stage(samples["inputs"][k], samples["residues"][k], samples["decisions"][k])
                 for k in range(9)]
     except ValueError as error:
-        raise BenchError(f"characterisation: {error}") from None
+        raise BenchError(f"{what}: {error}") from None
+
+
+def fit_folder(corner, folder):
+    """Stage fits from a finished held-input run."""
+    data = read_data(folder / "run.dat")
+    return fit_stages(data, pipe_samples(data, corner.vdd, LEVELS, first=START_SAMPLES), corner.vdd)
 
 
 def gaps_of(stages):

@@ -11,11 +11,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.characterise import gaps_of  # noqa: E402
+from benches.characterise import fit_stages, gaps_of  # noqa: E402
 from benches.converter import (BenchError, CLOCK_DELAY_NS, Corner, PERIOD_NS, change_time,  # noqa: E402
-                               check_started, common_mode_errors, deck, pipe_samples, print_figure,
+                               common_mode_errors, deck, pipe_samples, print_figure,
                                read_data, run_all, run_codes)
-from measure.characterise import fit_stage  # noqa: E402
 from measure.linearity import ramp_dnl, staircase_error  # noqa: E402
 from measure.power import power_mw  # noqa: E402
 
@@ -85,15 +84,9 @@ def main(with_ramp=True):
     print_figure("startup_cm_mv", startup_error_mv(data, every, ramp_cycles + STARTUP_CYCLES - first))
 
     samples = pipe_samples(data, corner.vdd, count, first=STAIR_FIRST)
-    check_started(data, samples, corner.vdd)
-    try:
-        stages = [fit_stage(samples["inputs"][k], samples["residues"][k], samples["decisions"][k])
-                  for k in range(9)]
-    except ValueError as error:
-        raise BenchError(f"characterisation on the staircase: {error}") from None
+    stages = fit_stages(data, samples, corner.vdd, "characterisation on the staircase")
     for k, stage in enumerate(stages, start=1):
         print_figure(f"gain_stage{k}", stage["gain"])
-    for k, stage in enumerate(stages, start=1):
         print_figure(f"offset{k}_mv", 1e3 * stage["offset"])
         print_figure(f"fit_residual{k}_mv", 1e3 * stage["residual"])
     gaps = gaps_of(stages)
